@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# bitmean.py  State-corrected bitstream mean of a transient record
+# ---------------------------------------------------------------------------
+"""Print the bitstream mean over a window of clocks after VALID.
+
+The record is an ngspice wrdata file of four vectors: DOUT, the first
+integrator's differential output, VALID and the clock. Each cycle's bit and
+integrator state are sampled just before the next rising clock edge. The
+integrator moves by (u - y) V_unit in a cycle, so a regression of the state
+steps on the bits gives V_unit, and the mean is (sum(y) + dV / V_unit) / N.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+VECTORS = ("dout", "x1", "valid", "clock")
+
+
+def read_record(path):
+    """Return a dict of time and the four vectors from a wrdata file."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(VECTORS):
+                raise ValueError(f"{path}:{number}: expected {2 * len(VECTORS)} columns, found {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 4:
+        raise ValueError(f"{path}: fewer than 4 samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite sample")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    record = {"time": time}
+    for index, name in enumerate(VECTORS):
+        record[name] = data[:, 2 * index + 1]
+    return record
+
+
+def rising_edges(time, value, threshold):
+    above = value > threshold
+    indices = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in indices:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(edges)
+
+
+def corrected_mean(bits, states):
+    """Mean of bits (+1/-1) corrected by the state change over the window.
+
+    states has one more sample than bits: states[n] is taken at the start of
+    cycle n and states[n + 1] at its end.
+    """
+    bits = np.asarray(bits, dtype=float)
+    states = np.asarray(states, dtype=float)
+    if len(states) != len(bits) + 1:
+        raise ValueError("need one more state sample than bits")
+    if not np.all(np.abs(bits) == 1):
+        raise ValueError("bits must be +1 or -1")
+    if np.all(bits == bits[0]):
+        raise ValueError("the bitstream does not toggle, so V_unit can't be measured")
+
+    # steps = u V_unit - V_unit y, fitted by least squares
+    steps = np.diff(states)
+    design = np.column_stack([np.ones_like(bits), -bits])
+    (offset, unit), *_ = np.linalg.lstsq(design, steps, rcond=None)
+    if unit <= 0:
+        raise ValueError(f"V_unit from the regression is {unit:.3g}, not positive")
+    mean = (bits.sum() + (states[-1] - states[0]) / unit) / len(bits)
+    return mean, unit, bits.mean()
+
+
+def window(record, count, before, threshold):
+    valid_edges = rising_edges(record["time"], record["valid"], threshold)
+    if len(valid_edges) == 0:
+        raise ValueError("VALID never rises")
+    clock_edges = rising_edges(record["time"], record["clock"], threshold)
+    clock_edges = clock_edges[clock_edges > valid_edges[0]]
+    if len(clock_edges) < count + 1:
+        raise ValueError(f"only {len(clock_edges)} clock edges after VALID, {count + 1} needed")
+    instants = clock_edges[: count + 1] - before
+    dout = np.interp(instants, record["time"], record["dout"])
+    states = np.interp(instants, record["time"], record["x1"])
+    bits = np.where(dout[1:] > threshold, 1.0, -1.0)
+    return bits, states
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--count", type=int, default=64, help="clocks in the window")
+    parser.add_argument("--before", type=float, default=10e-9, help="sampling time before each edge, s")
+    parser.add_argument("--threshold", type=float, help="logic threshold, V (default SIGNOFF_VDD / 2)")
+    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    args = parser.parse_args(argv)
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
+    try:
+        threshold = args.threshold
+        if threshold is None:
+            if "SIGNOFF_VDD" not in os.environ:
+                raise ValueError("no --threshold and no SIGNOFF_VDD")
+            threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+        if args.count < 2:
+            raise ValueError("count must be 2 or more")
+        bits, states = window(read_record(path), args.count, args.before, threshold)
+        mean, unit, raw = corrected_mean(bits, states)
+    except (OSError, ValueError) as error:
+        print(f"bitmean: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.prefix}mean = {mean:.5f}")
+    print(f"{args.prefix}raw_mean = {raw:.5f}")
+    print(f"{args.prefix}v_unit_mv = {unit * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+* ---------------------------------------------------------------------------
+* cmfb_stab.sp  Common-mode loop phase margins of both integrators
+* ---------------------------------------------------------------------------
+.include ../cells/integ1.spice
+.include ../cells/integ2.spice
+
+* Each CMFB compares its output common mode with VCM in the same pairs, so
+* the closed-loop response H = Xcm / VCM is T / (1 + T) and the loop gain is
+* T = H / (1 - H), with no source inside a block. Near crossover this agrees
+* with a cut loop (checked once on integ2 within 0.5 deg); at low frequency,
+* where 1 - H is small, T is not accurate.
+
+VDD    vdd        0          {vdd}
+
+* ---------------------------------------------------------------------------
+* integ1, reset on, with integ2's input as load
+* ---------------------------------------------------------------------------
+VCMI1  vcmi1      0          0.6
+RINP1  vcmi1      inp1       1k
+RINN1  vcmi1      inn1       1k
+VCM1   vcm1       0          dc 0.45 ac 1
+
+IIT1   it1        0          5u
+RIT1   it1        0          10meg
+IID1   id1        0          4u
+RID1   id1        0          10meg
+IIC1   ic1        0          2u
+RIC1   ic1        0          10meg
+IIV1   iv1        0          1u
+RIV1   iv1        0          10meg
+
+VON1   on1        0          {vdd}
+VOFF1  off1       0          0
+
+XINT1  vdd 0 inp1 inn1 vcmi1 x1p x1n vcm1 it1 id1 ic1 iv1
++      on1 off1 off1 on1 on1 off1 on1 on1 off1 integ1
+
+CX2P   x1p        0          2p
+CX2N   x1n        0          2p
+
+* ---------------------------------------------------------------------------
+* integ2, reset on, driven from integ1's output impedance, comparator load
+* ---------------------------------------------------------------------------
+VVCM2  vcm2s      0          dc 0.45 ac 1
+RVCM2  vcm2s      vcm2       10k
+VX1    x1s        0          0.45
+RX1P   x1s        x1p2       100k
+RX1N   x1s        x1n2       100k
+CX1P   x1p2       0          21p
+CX1N   x1n2       0          21p
+
+IIT2   it2        0          2.5u
+RIT2   it2        0          10meg
+IID2   id2        0          1u
+RID2   id2        0          10meg
+IIC2   ic2        0          2u
+RIC2   ic2        0          10meg
+IIV2   iv2        0          1u
+RIV2   iv2        0          10meg
+
+XINT2  vdd 0 x1p2 x1n2 x2p x2n vcm2 it2 id2 ic2 iv2
++      on1 off1 off1 on1 on1 on1 off1 integ2
+
+CCMPP  x2p        0          30f
+CCMPN  x2n        0          30f
+
+.options klu=0
+
+.control
+set num_threads=1
+ac dec 100 10 1g
+
+let loop1  = ((v(x1p) + v(x1n)) / (2 * v(vcm1))) / (1 - (v(x1p) + v(x1n)) / (2 * v(vcm1)))
+let mag1   = db(loop1)
+let phase1 = 180 / pi * cph(loop1)
+meas ac fu1 when mag1=0 fall=1
+meas ac ph1 find phase1 at=fu1
+let pm1_deg = 180 + ph1
+echo "pm1_deg = $&pm1_deg"
+let fu1_khz = fu1 / 1000
+echo "fu1_khz = $&fu1_khz"
+
+let loop2  = ((v(x2p) + v(x2n)) / (2 * v(vcm2))) / (1 - (v(x2p) + v(x2n)) / (2 * v(vcm2)))
+let mag2   = db(loop2)
+let phase2 = 180 / pi * cph(loop2)
+meas ac fu2 when mag2=0 fall=1
+meas ac ph2 find phase2 at=fu2
+let pm2_deg = 180 + ph2
+echo "pm2_deg = $&pm2_deg"
+let fu2_khz = fu2 / 1000
+echo "fu2_khz = $&fu2_khz"
+.endc
+
+.end

@@ -1,0 +1,79 @@
+* gm1_noise: input-referred noise of the first Gm cell, 100 Hz to 8 kHz
+
+* ============================================================================
+* gm1_noise.sp  Gm1 input-referred noise from .noise
+* ============================================================================
+
+.include ../cells/integ1.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+VDD    VDD   0     {vdd}
+VCMI   VCMI  0     0.6
+VCM    VCM   0     0.45
+
+* bias pins, sunk through 10 MOhm
+IIT1   IT1   0     5u
+RIT1   IT1   0     10meg
+IID1   ID1   0     4u
+RID1   ID1   0     10meg
+IIC1   IC1   0     2u
+RIC1   IC1   0     10meg
+IIV1   IV1   0     1u
+RIV1   IV1   0     10meg
+
+* ----------------------------------------------------------------------------
+* Controls after wake-up, DAC1 steered to one side
+* ----------------------------------------------------------------------------
+
+VBON   BIAS_ON   0  {vdd}
+VFL    FAST_LOAD 0  0
+VFV    FAST_VB   0  0
+VHOLD  HOLD      0  0
+VPCM   PLATE_CM  0  0
+VPIN   PLATE_IN  0  {vdd}
+VRST   RESET     0  0
+VYP    YP        0  {vdd}
+VYN    YN        0  0
+
+* ----------------------------------------------------------------------------
+* Differential input
+* ----------------------------------------------------------------------------
+
+VIN    SIG   0     dc 0 ac 1
+EINP   INP   VCMI  SIG 0  0.5
+EINN   INN   VCMI  SIG 0 -0.5
+
+* ----------------------------------------------------------------------------
+* Device under test, outputs held at 0.45 V
+* ----------------------------------------------------------------------------
+
+XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
++      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
+
+* The held gates have no DC path once HOLD is open. Noiseless 1 GOhm
+* resistors to VB1 set their operating point without adding kT/C noise.
+RGP    XDUT.GATE_P  XDUT.VB1  1g noisy=0
+RGN    XDUT.GATE_N  XDUT.VB1  1g noisy=0
+
+VX1P   X1P   0     0.45
+VX1N   X1N   0     0.45
+
+* differential output current into a noiseless 1 Ohm
+FOUTP  0     IOUT  VX1P  1
+FOUTN  IOUT  0     VX1N  1
+ROUT   IOUT  0     1 noisy=0
+
+.options klu=0
+
+.control
+set num_threads=1
+noise v(IOUT) VIN dec 40 100 8k
+setplot noise2
+let vn_uvrms = inoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+
+.end

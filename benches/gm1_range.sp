@@ -1,0 +1,80 @@
+* ---------------------------------------------------------------------------
+* gm1_range.sp  Gm1 transfer to full scale and X1 swing error
+* ---------------------------------------------------------------------------
+.include ../cells/integ1.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+VDD    VDD   0     {vdd}
+VCMI   VCMI  0     0.6
+VCM    VCM   0     0.45
+
+* bias pins, sunk through 10 MOhm
+IIT1   IT1   0     5u
+RIT1   IT1   0     10meg
+IID1   ID1   0     4u
+RID1   ID1   0     10meg
+IIC1   IC1   0     2u
+RIC1   IC1   0     10meg
+IIV1   IV1   0     1u
+RIV1   IV1   0     10meg
+
+* ----------------------------------------------------------------------------
+* Hold sequence
+* ----------------------------------------------------------------------------
+
+* RESET stays on, so DAC1 is parked and its halves cancel.
+VBON   BIAS_ON   0  pwl(0 0 1n {vdd})
+VFL    FAST_LOAD 0  pwl(0 0 1n {vdd} 4u {vdd} 4.001u 0)
+VFV    FAST_VB   0  pwl(0 0 1n {vdd} 4.5u {vdd} 4.501u 0)
+VHOLD  HOLD      0  pwl(0 0 1n {vdd} 5u {vdd} 5.001u 0)
+VPCM   PLATE_CM  0  pwl(0 0 1n {vdd} 5.5u {vdd} 5.501u 0)
+VPIN   PLATE_IN  0  pwl(0 0 6u 0 6.001u {vdd})
+VRST   RESET     0  pwl(0 {vdd} 410u {vdd} 410.001u 0)
+VYP    YP        0  0
+VYN    YN        0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Input, a triangle to +-400 mV differential through 1 kOhm
+* ----------------------------------------------------------------------------
+
+VINP   SIG_P 0     pwl(0 0.6 6u 0.6 106u 0.8 306u 0.4 406u 0.6)
+VINN   SIG_N 0     pwl(0 0.6 6u 0.6 106u 0.4 306u 0.8 406u 0.6)
+RINP   SIG_P INP   1k
+RINN   SIG_N INN   1k
+
+* ----------------------------------------------------------------------------
+* Device under test, outputs held at 0.45 V
+* ----------------------------------------------------------------------------
+
+XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
++      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
+
+* X1 held at 0.45 V, then swung +-250 mV differential with the input at zero and
+* RESET released, so that the reset switch is open and DAC1 sits on one side
+VX1P   X1P   0     pwl(0 0.45 420u 0.45 470u 0.575 520u 0.325 570u 0.45)
+VX1N   X1N   0     pwl(0 0.45 420u 0.45 470u 0.325 520u 0.575 570u 0.45)
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save i(vx1p) i(vx1n) v(sig_p) v(sig_n)
+tran 0.25u 580u 0 0.25u
+let iout = i(vx1p) - i(vx1n)
+let vin  = v(sig_p) - v(sig_n)
+wrdata gm1_range.txt vin iout
+
+* X1 swing error, as a share of ID1
+meas tran i_mid  find iout at=419u
+meas tran i_high find iout at=470u
+meas tran i_low  find iout at=520u
+let swing_high = abs(i_high - i_mid) / 4u * 100
+let swing_low  = abs(i_low - i_mid) / 4u * 100
+echo "x1_swing_err_pct = $&swing_high"
+echo "x1_swing_err_pct = $&swing_low"
+.endc
+
+.end

@@ -1,0 +1,71 @@
+* gm1_thd: first Gm cell with its attenuator, 400 mVppd at 2 kHz
+
+* ============================================================================
+* gm1_thd.sp  Gm1 distortion through the hold sequence
+* ============================================================================
+
+.include ../cells/integ1.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+VDD    VDD   0     {vdd}
+VCMI   VCMI  0     0.6
+VCM    VCM   0     0.45
+
+* bias pins, sunk through 10 MOhm
+IIT1   IT1   0     5u
+RIT1   IT1   0     10meg
+IID1   ID1   0     4u
+RID1   ID1   0     10meg
+IIC1   IC1   0     2u
+RIC1   IC1   0     10meg
+IIV1   IV1   0     1u
+RIV1   IV1   0     10meg
+
+* ----------------------------------------------------------------------------
+* Hold sequence
+* ----------------------------------------------------------------------------
+
+* RESET stays on, so DAC1 is parked and its halves cancel.
+VBON   BIAS_ON   0  pwl(0 0 1n {vdd})
+VFL    FAST_LOAD 0  pwl(0 0 1n {vdd} 4u {vdd} 4.001u 0)
+VFV    FAST_VB   0  pwl(0 0 1n {vdd} 4.5u {vdd} 4.501u 0)
+VHOLD  HOLD      0  pwl(0 0 1n {vdd} 5u {vdd} 5.001u 0)
+VPCM   PLATE_CM  0  pwl(0 0 1n {vdd} 5.5u {vdd} 5.501u 0)
+VPIN   PLATE_IN  0  pwl(0 0 6u 0 6.001u {vdd})
+VRST   RESET     0  {vdd}
+VYP    YP        0  0
+VYN    YN        0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Input, 200 mVpp per side through 1 kOhm
+* ----------------------------------------------------------------------------
+
+VINP   SIG_P 0     sin(0.6 0.1 2k)
+VINN   SIG_N 0     sin(0.6 -0.1 2k)
+RINP   SIG_P INP   1k
+RINN   SIG_N INN   1k
+
+* ----------------------------------------------------------------------------
+* Device under test, outputs held at 0.45 V
+* ----------------------------------------------------------------------------
+
+XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
++      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
+
+VX1P   X1P   0     0.45
+VX1N   X1N   0     0.45
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save i(vx1p) i(vx1n)
+tran 0.25u 1.1m 0 0.25u
+let iout = i(vx1p) - i(vx1n)
+wrdata gm1_thd.txt iout
+.endc
+
+.end

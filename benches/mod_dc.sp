@@ -1,0 +1,52 @@
+* ---------------------------------------------------------------------------
+* mod_dc.sp  Whole modulator from release with a DC input
+* ---------------------------------------------------------------------------
+.include ../top/wisp.spice
+
+.param vin_dc   = 0.2
+.param sine_amp = 0
+.param sine_hz  = 2k
+.param t_en     = 1u
+
+* supply and reference
+* A supply ramp from zero stands in for the operating point, which takes
+* tens of thousands of iterations and once left the run on a bad path.
+Vdd    vdd   0    pwl(0 0 0.5u {vdd})
+Vref   vref  0    {vdd}
+Iref   vref  iref 5u
+Rref   iref  0    10meg
+Cref   iref  0    5p
+
+* inputs through the source impedance
+Vinp   inps  0    dc {0.6 + vin_dc / 2} sin({0.6 + vin_dc / 2} {sine_amp / 2} {sine_hz} {t_en})
+Vinn   inns  0    dc {0.6 - vin_dc / 2} sin({0.6 - vin_dc / 2} {-sine_amp / 2} {sine_hz} {t_en})
+Vcmi   cmis  0    0.6
+Rinp   inps  inp  1k
+Rinn   inns  inn  1k
+Rcmi   cmis  vcmi 1k
+
+* clock and enable with real edges
+Vclk   clks  0    pulse(0 {vdd} 100n 1n 1n 249n 500n)
+Rclk   clks  clk  200
+Ven    ens   0    pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
+Ren    ens   en   200
+
+* trims at code 4
+Rt1    vdd   t1   10k
+Rt0    0     t0   10k
+
+XTOP   vdd 0 inp inn vcmi iref clk en
++      t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
++      dout valid wisp
+
+* output loads
+Cdout  dout  0    100f
+Cvalid valid 0    100f
+
+.control
+set num_threads=1
+save v(dout) v(valid) v(clk) v(xtop.x1p) v(xtop.x1n)
+tran 1n 57u 0 5n uic
+wrdata bits.txt v(dout) v(xtop.x1p)-v(xtop.x1n) v(valid) v(clk)
+.endc
+.end

@@ -1,0 +1,157 @@
+* ============================================================================
+* bias.spice  Bias mirror with trims, sleep switches and VCM
+* ============================================================================
+
+.subckt bias VDD VSS IREF BIAS_ON TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
++ TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
++ IT1 IT2 ID1 ID2 IC1 IC2 IV1 IV2 VCM
+
+* Every mirror device is made of one finger (w=0.25u l=8u) that carries 62.5 nA,
+* so each output is an exact finger count of the reference. Every cascode has
+* 1u of width at l=2u for each finger below it, which keeps all cascode sources
+* at one voltage whatever the trim code.
+
+* ----------------------------------------------------------------------------
+* Sleep control
+* ----------------------------------------------------------------------------
+XMINVP           BIAS_OFF           BIAS_ON      VDD               VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1           ; static inverter
+XMINVN           BIAS_OFF           BIAS_ON      VSS               VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=1           ; short channel, leaks least asleep
+XMSHUNT          IREF               BIAS_OFF     VSS               VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1           ; IREF below 10 mV with the 5 uA source on
+CWOFF            BIAS_OFF           VSS          5f                                                                                       ; wire load estimate
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+* The resistor lifts the cascode gates 0.13 V above the mirror gates, which
+* puts the mirror drains near 0.19 V. At fast the reference cascode is left
+* with about 30 mV and runs in triode, so the outputs read about 1 % high there.
+* The source's 10 MOhm takes V(IREF)/10 MOhm (about 40 nA), so at typical and
+* slow the outputs read 0.7 to 1.1 % low.
+XRCAS            IREF               NGATE        VSS               rppd w=0.5u l=50u                                                   ; 26 kOhm
+XMREFCAS         NGATE              IREF         ref_cascode       VSS  sg13_lv_nmos w=80u     l=2u     ng=80          ; weak inversion, saturates near 0.08 V
+XMREFSW          ref_cascode        BIAS_ON      ref_drain         VSS  sg13_lv_nmos w=4u      l=0.13u  ng=1           ; same drop per finger as the outputs
+XMREFMIR1        ref_drain          NGATE        ref_stack1        VSS  sg13_lv_nmos w=40u     l=8u     ng=160         ; 2 uA/sq, gm/Id near 15, 4x area for ID1 noise
+XMREFMIR2        ref_stack1         NGATE        VSS               VSS  sg13_lv_nmos w=40u     l=8u     ng=160
+CWIREF           IREF               VSS          50f                                                                                      ; wire load estimate
+CWGATE           NGATE              VSS          50f                                                                                      ; wire load estimate
+
+* ----------------------------------------------------------------------------
+* Trimmed outputs, 12 fixed units and legs of 1, 2 and 4 units
+* ----------------------------------------------------------------------------
+* The BIAS_ON switch sits between cascode and mirror device, where a millivolt
+* of drop moves the current by 0.1 % instead of about 2 % in the source.
+
+* IT1, 5 uA, unit of 5 fingers
+XMIT1CAS         IT1                IREF         it1_cascode       VSS  sg13_lv_nmos w=60u     l=2u     ng=60          ; 60 fingers, 12 units
+XMIT1SW          it1_cascode        BIAS_ON      it1_drain         VSS  sg13_lv_nmos w=3u      l=0.13u  ng=1           ; 0.05u per finger, 1 to 2 mV
+XMIT1MIR         it1_drain          NGATE        VSS               VSS  sg13_lv_nmos w=15u     l=8u     ng=60          ; single fingers, its noise is common mode
+XMIT1_LEG1CAS    IT1                IREF         it1_leg1_cascode  VSS  sg13_lv_nmos w=5u      l=2u     ng=5           ; 1 unit
+XMIT1_LEG1TRIM   it1_leg1_cascode   TRIM_GM1_0   it1_leg1_trim     VSS  sg13_lv_nmos w=1.25u   l=0.13u  ng=1           ; 0.25u per finger, 0.3 mV
+XMIT1_LEG1SW     it1_leg1_trim      BIAS_ON      it1_leg1_drain    VSS  sg13_lv_nmos w=0.25u   l=0.13u  ng=1
+XMIT1_LEG1MIR    it1_leg1_drain     NGATE        VSS               VSS  sg13_lv_nmos w=1.25u   l=8u     ng=5
+XMIT1_LEG2CAS    IT1                IREF         it1_leg2_cascode  VSS  sg13_lv_nmos w=10u     l=2u     ng=10          ; 2 units
+XMIT1_LEG2TRIM   it1_leg2_cascode   TRIM_GM1_1   it1_leg2_trim     VSS  sg13_lv_nmos w=2.5u    l=0.13u  ng=1
+XMIT1_LEG2SW     it1_leg2_trim      BIAS_ON      it1_leg2_drain    VSS  sg13_lv_nmos w=0.5u    l=0.13u  ng=1
+XMIT1_LEG2MIR    it1_leg2_drain     NGATE        VSS               VSS  sg13_lv_nmos w=2.5u    l=8u     ng=10
+XMIT1_LEG4CAS    IT1                IREF         it1_leg4_cascode  VSS  sg13_lv_nmos w=20u     l=2u     ng=20          ; 4 units
+XMIT1_LEG4TRIM   it1_leg4_cascode   TRIM_GM1_2   it1_leg4_trim     VSS  sg13_lv_nmos w=5u      l=0.13u  ng=1
+XMIT1_LEG4SW     it1_leg4_trim      BIAS_ON      it1_leg4_drain    VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1
+XMIT1_LEG4MIR    it1_leg4_drain     NGATE        VSS               VSS  sg13_lv_nmos w=5u      l=8u     ng=20
+
+* IT2, 2.5 uA, unit of 2.5 fingers
+XMIT2CAS         IT2                IREF         it2_cascode       VSS  sg13_lv_nmos w=30u     l=2u     ng=30          ; 30 fingers, 12 units
+XMIT2SW          it2_cascode        BIAS_ON      it2_drain         VSS  sg13_lv_nmos w=1.5u    l=0.13u  ng=1           ; 0.05u per finger, 1 to 2 mV
+XMIT2MIR         it2_drain          NGATE        VSS               VSS  sg13_lv_nmos w=7.5u    l=8u     ng=30
+XMIT2_LEG1CAS    IT2                IREF         it2_leg1_cascode  VSS  sg13_lv_nmos w=2.5u    l=2u     ng=2           ; 1 unit
+XMIT2_LEG1TRIM   it2_leg1_cascode   TRIM_GM2_0   it2_leg1_trim     VSS  sg13_lv_nmos w=0.625u  l=0.13u  ng=1
+XMIT2_LEG1SW     it2_leg1_trim      BIAS_ON      it2_leg1_drain    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMIT2_LEG1MIR    it2_leg1_drain     NGATE        VSS               VSS  sg13_lv_nmos w=0.5u    l=8u     ng=2
+XMIT2_LEG1HALF1  it2_leg1_drain     NGATE        it2_leg1_half     VSS  sg13_lv_nmos w=0.25u   l=8u     ng=1           ; two fingers in series give the half finger
+XMIT2_LEG1HALF2  it2_leg1_half      NGATE        VSS               VSS  sg13_lv_nmos w=0.25u   l=8u     ng=1
+XMIT2_LEG2CAS    IT2                IREF         it2_leg2_cascode  VSS  sg13_lv_nmos w=5u      l=2u     ng=5           ; 2 units
+XMIT2_LEG2TRIM   it2_leg2_cascode   TRIM_GM2_1   it2_leg2_trim     VSS  sg13_lv_nmos w=1.25u   l=0.13u  ng=1
+XMIT2_LEG2SW     it2_leg2_trim      BIAS_ON      it2_leg2_drain    VSS  sg13_lv_nmos w=0.25u   l=0.13u  ng=1
+XMIT2_LEG2MIR    it2_leg2_drain     NGATE        VSS               VSS  sg13_lv_nmos w=1.25u   l=8u     ng=5
+XMIT2_LEG4CAS    IT2                IREF         it2_leg4_cascode  VSS  sg13_lv_nmos w=10u     l=2u     ng=10          ; 4 units
+XMIT2_LEG4TRIM   it2_leg4_cascode   TRIM_GM2_2   it2_leg4_trim     VSS  sg13_lv_nmos w=2.5u    l=0.13u  ng=1
+XMIT2_LEG4SW     it2_leg4_trim      BIAS_ON      it2_leg4_drain    VSS  sg13_lv_nmos w=0.5u    l=0.13u  ng=1
+XMIT2_LEG4MIR    it2_leg4_drain     NGATE        VSS               VSS  sg13_lv_nmos w=2.5u    l=8u     ng=10
+
+* ID1, 4 uA, unit of 4 fingers
+XMID1CAS         ID1                IREF         id1_cascode       VSS  sg13_lv_nmos w=48u     l=2u     ng=48          ; 48 fingers, 12 units
+XMID1SW          id1_cascode        BIAS_ON      id1_drain         VSS  sg13_lv_nmos w=2.4u    l=0.13u  ng=1           ; 0.05u per finger, 1 to 2 mV
+XMID1MIR1        id1_drain          NGATE        id1_stack1        VSS  sg13_lv_nmos w=24u     l=8u     ng=96          ; 2x2 stack, 4x area, sets the DAC1 flicker
+XMID1MIR2        id1_stack1         NGATE        VSS               VSS  sg13_lv_nmos w=24u     l=8u     ng=96
+XMID1_LEG1CAS    ID1                IREF         id1_leg1_cascode  VSS  sg13_lv_nmos w=4u      l=2u     ng=4           ; 1 unit
+XMID1_LEG1TRIM   id1_leg1_cascode   TRIM_DAC1_0  id1_leg1_trim     VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1
+XMID1_LEG1SW     id1_leg1_trim      BIAS_ON      id1_leg1_drain    VSS  sg13_lv_nmos w=0.2u    l=0.13u  ng=1
+XMID1_LEG1MIR1   id1_leg1_drain     NGATE        id1_leg1_stack1   VSS  sg13_lv_nmos w=2u      l=8u     ng=8
+XMID1_LEG1MIR2   id1_leg1_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=2u      l=8u     ng=8
+XMID1_LEG2CAS    ID1                IREF         id1_leg2_cascode  VSS  sg13_lv_nmos w=8u      l=2u     ng=8           ; 2 units
+XMID1_LEG2TRIM   id1_leg2_cascode   TRIM_DAC1_1  id1_leg2_trim     VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
+XMID1_LEG2SW     id1_leg2_trim      BIAS_ON      id1_leg2_drain    VSS  sg13_lv_nmos w=0.4u    l=0.13u  ng=1
+XMID1_LEG2MIR1   id1_leg2_drain     NGATE        id1_leg2_stack1   VSS  sg13_lv_nmos w=4u      l=8u     ng=16
+XMID1_LEG2MIR2   id1_leg2_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16
+XMID1_LEG4CAS    ID1                IREF         id1_leg4_cascode  VSS  sg13_lv_nmos w=16u     l=2u     ng=16          ; 4 units
+XMID1_LEG4TRIM   id1_leg4_cascode   TRIM_DAC1_2  id1_leg4_trim     VSS  sg13_lv_nmos w=4u      l=0.13u  ng=1
+XMID1_LEG4SW     id1_leg4_trim      BIAS_ON      id1_leg4_drain    VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
+XMID1_LEG4MIR1   id1_leg4_drain     NGATE        id1_leg4_stack1   VSS  sg13_lv_nmos w=8u      l=8u     ng=32
+XMID1_LEG4MIR2   id1_leg4_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=8u      l=8u     ng=32
+
+* ID2, 1 uA, unit of 1 finger
+XMID2CAS         ID2                IREF         id2_cascode       VSS  sg13_lv_nmos w=12u     l=2u     ng=12          ; 12 fingers, 12 units
+XMID2SW          id2_cascode        BIAS_ON      id2_drain         VSS  sg13_lv_nmos w=0.6u    l=0.13u  ng=1           ; 0.05u per finger, 1 to 2 mV
+XMID2MIR         id2_drain          NGATE        VSS               VSS  sg13_lv_nmos w=3u      l=8u     ng=12
+XMID2_LEG1CAS    ID2                IREF         id2_leg1_cascode  VSS  sg13_lv_nmos w=1u      l=2u     ng=1           ; 1 unit
+XMID2_LEG1TRIM   id2_leg1_cascode   TRIM_DAC2_0  id2_leg1_trim     VSS  sg13_lv_nmos w=0.25u   l=0.13u  ng=1
+XMID2_LEG1SW     id2_leg1_trim      BIAS_ON      id2_leg1_drain    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMID2_LEG1MIR    id2_leg1_drain     NGATE        VSS               VSS  sg13_lv_nmos w=0.25u   l=8u     ng=1
+XMID2_LEG2CAS    ID2                IREF         id2_leg2_cascode  VSS  sg13_lv_nmos w=2u      l=2u     ng=2           ; 2 units
+XMID2_LEG2TRIM   id2_leg2_cascode   TRIM_DAC2_1  id2_leg2_trim     VSS  sg13_lv_nmos w=0.5u    l=0.13u  ng=1
+XMID2_LEG2SW     id2_leg2_trim      BIAS_ON      id2_leg2_drain    VSS  sg13_lv_nmos w=0.15u   l=0.13u  ng=1
+XMID2_LEG2MIR    id2_leg2_drain     NGATE        VSS               VSS  sg13_lv_nmos w=0.5u    l=8u     ng=2
+XMID2_LEG4CAS    ID2                IREF         id2_leg4_cascode  VSS  sg13_lv_nmos w=4u      l=2u     ng=4           ; 4 units
+XMID2_LEG4TRIM   id2_leg4_cascode   TRIM_DAC2_2  id2_leg4_trim     VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1
+XMID2_LEG4SW     id2_leg4_trim      BIAS_ON      id2_leg4_drain    VSS  sg13_lv_nmos w=0.2u    l=0.13u  ng=1
+XMID2_LEG4MIR    id2_leg4_drain     NGATE        VSS               VSS  sg13_lv_nmos w=1u      l=8u     ng=4
+
+* ----------------------------------------------------------------------------
+* Fixed outputs
+* ----------------------------------------------------------------------------
+
+* IC1, 2 uA
+XMIC1CAS         IC1                IREF         ic1_cascode       VSS  sg13_lv_nmos w=32u     l=2u     ng=32          ; 32 fingers
+XMIC1SW          ic1_cascode        BIAS_ON      ic1_drain         VSS  sg13_lv_nmos w=1.6u    l=0.13u  ng=1
+XMIC1MIR         ic1_drain          NGATE        VSS               VSS  sg13_lv_nmos w=8u      l=8u     ng=32
+
+* IC2, 2 uA
+XMIC2CAS         IC2                IREF         ic2_cascode       VSS  sg13_lv_nmos w=32u     l=2u     ng=32          ; 32 fingers
+XMIC2SW          ic2_cascode        BIAS_ON      ic2_drain         VSS  sg13_lv_nmos w=1.6u    l=0.13u  ng=1
+XMIC2MIR         ic2_drain          NGATE        VSS               VSS  sg13_lv_nmos w=8u      l=8u     ng=32
+
+* IV1, 1 uA
+XMIV1CAS         IV1                IREF         iv1_cascode       VSS  sg13_lv_nmos w=16u     l=2u     ng=16          ; 16 fingers
+XMIV1SW          iv1_cascode        BIAS_ON      iv1_drain         VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
+XMIV1MIR         iv1_drain          NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16
+
+* IV2, 1 uA
+XMIV2CAS         IV2                IREF         iv2_cascode       VSS  sg13_lv_nmos w=16u     l=2u     ng=16          ; 16 fingers
+XMIV2SW          iv2_cascode        BIAS_ON      iv2_drain         VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
+XMIV2MIR         iv2_drain          NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16
+
+* ----------------------------------------------------------------------------
+* VCM, 1 uA into 450 kOhm
+* ----------------------------------------------------------------------------
+XMVCMCAS         vcm_sink           IREF         vcm_cascode       VSS  sg13_lv_nmos w=16u     l=2u     ng=16          ; 16 fingers, 1 uA
+XMVCMSW          vcm_cascode        BIAS_ON      vcm_drain         VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
+XMVCMMIR         vcm_drain          NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16
+XMVCMDIODE       vcm_sink           vcm_sink     VDD               VDD  sg13_lv_pmos w=2u      l=8u     ng=1           ; long L for the 1:1 ratio
+XMVCMOUT         VCM                vcm_sink     VDD               VDD  sg13_lv_pmos w=2u      l=8u     ng=1           ; 1:1 with the diode
+XRVCM1           VCM                vcm_r1       VSS               rppd w=0.5u l=223u                                                  ; four segments of 116 kOhm
+XRVCM2           vcm_r1             vcm_r2       VSS               rppd w=0.5u l=223u
+XRVCM3           vcm_r2             vcm_r3       VSS               rppd w=0.5u l=223u
+XRVCM4           vcm_r3             vcm_foot     VSS               rppd w=0.5u l=223u
+XMVCMFOOT        vcm_foot           BIAS_ON      VSS               VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1           ; 0.3 mV at 1 uA
+CWSINK           vcm_sink           VSS          10f                                                                                      ; wire load estimate
+
+.ends bias

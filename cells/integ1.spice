@@ -1,0 +1,233 @@
+* ============================================================================
+* integ1.spice  first Gm-C integrator with attenuator and DAC1
+* ============================================================================
+
+.subckt integ1 VDD VSS INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
++ BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN
+
+* ----------------------------------------------------------------------------
+* Control logic
+* ----------------------------------------------------------------------------
+
+* bias enable
+* Minimum widths throughout the logic, because every off device leaks a few
+* nA at fast and 85 C and the block has 30 nA in sleep.
+XMI1P  BIAS_OFF   BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI1N  BIAS_OFF   BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* plate controls
+XMI2P  PLATE_CMB  PLATE_CM   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI2N  PLATE_CMB  PLATE_CM   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMI3P  PLATE_INB  PLATE_IN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI3N  PLATE_INB  PLATE_IN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* fast-start control
+XMI4P  FAST_VBB   FAST_VB    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI4N  FAST_VBB   FAST_VB    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* DAC steering, NOR(YP, RESET) and NOR(YN, RESET)
+* A low output turns its pMOS steering switch on, so RESET parks both sides on.
+XMG1A  STEER_NA   YP         VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMG1B  STEER_N    RESET      STEER_NA VDD sg13_lv_pmos w=0.3u l=0.13u
+XMG1C  STEER_N    YP         VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMG1D  STEER_N    RESET      VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMG2A  STEER_PA   YN         VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMG2B  STEER_P    RESET      STEER_PA VDD sg13_lv_pmos w=0.3u l=0.13u
+XMG2C  STEER_P    YN         VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMG2D  STEER_P    RESET      VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Input plates and attenuator
+* ----------------------------------------------------------------------------
+
+* plate switches to VCMI
+* L = 1 um has a lower threshold than minimum length, so the gate stays in
+* strong inversion over 0.3 to 0.9 V at slow (2.2 kOhm at worst, near 0.7 V).
+XMCMPN PLATE_P    PLATE_CM   VCMI VSS  sg13_lv_nmos w=10u l=1u
+XMCMPP PLATE_P    PLATE_CMB  VCMI VDD  sg13_lv_pmos w=20u l=1u
+XMCMNN PLATE_N    PLATE_CM   VCMI VSS  sg13_lv_nmos w=10u l=1u
+XMCMNP PLATE_N    PLATE_CMB  VCMI VDD  sg13_lv_pmos w=20u l=1u
+
+* plate switches to inputs
+XMINPN PLATE_P    PLATE_IN   INP  VSS  sg13_lv_nmos w=10u l=1u
+XMINPP PLATE_P    PLATE_INB  INP  VDD  sg13_lv_pmos w=20u l=1u
+XMINNN PLATE_N    PLATE_IN   INN  VSS  sg13_lv_nmos w=10u l=1u
+XMINNP PLATE_N    PLATE_INB  INN  VDD  sg13_lv_pmos w=20u l=1u
+
+* Cin 10 pF, Cg 10 pF, alpha 0.49
+* Shot noise of the pair's gate tunnelling current on the held node sets the
+* noise at fast and 85 C, so the node is 20 pF rather than 10 pF. The larger
+* node also slows the droop.
+XCINP  PLATE_P    GATE_P     cap_cmim w=81.6u l=81.6u
+XCINN  PLATE_N    GATE_N     cap_cmim w=81.6u l=81.6u
+XCGP   GATE_P     VSS        cap_cmim w=81.6u l=81.6u
+XCGN   GATE_N     VSS        cap_cmim w=81.6u l=81.6u
+
+* hold switches, W/L 1 for 5 kOhm at slow (0.1 us on the 20 pF node)
+* Opened with the gate at VSS, the channel sits at VB1 and the switch leaks at
+* negative VGS.
+XMHP   GATE_P     HOLD       VB1  VSS  sg13_lv_nmos w=4u l=4u
+XMHN   GATE_N     HOLD       VB1  VSS  sg13_lv_nmos w=4u l=4u
+
+* ----------------------------------------------------------------------------
+* Gm1 pair
+* ----------------------------------------------------------------------------
+
+* IT1 pin diode, same device as a tail
+XMT0   IT1        IT1        VDD  VDD  sg13_lv_pmos w=100u l=20u ng=4
+XMT0U  IT1        BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+
+* split tails, 2000 um2 for flicker, W/L 5 for saturation at VSD 0.2 V
+XMTP   SRC_P      IT1        VDD  VDD  sg13_lv_pmos w=100u l=20u ng=4
+XMTN   SRC_N      IT1        VDD  VDD  sg13_lv_pmos w=100u l=20u ng=4
+
+* pair, 160 um2 in weak inversion for gm/Id near 22 and low gate leakage
+* GATE_P drives X1N so that a positive input raises X1P against X1N.
+XM1    X1N        GATE_P     SRC_P SRC_P sg13_lv_pmos w=80u l=2u ng=8
+XM2    X1P        GATE_N     SRC_N SRC_N sg13_lv_pmos w=80u l=2u ng=8
+
+* Rdeg 80 kOhm, set for ID1 = Gm1 x 0.4 V at typical
+XRDEG  SRC_P      SRC_N      VSS  rppd w=1u l=308.6u
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+* cascodes, W/L 20 for a saturation voltage near 0.12 V
+XMCP   X1P        VCASN      LOAD_P VSS sg13_lv_nmos w=20u l=1u ng=2
+XMCN   X1N        VCASN      LOAD_N VSS sg13_lv_nmos w=20u l=1u ng=2
+
+* fixed loads, 5 uA, 1600 um2 each for flicker
+XMLFP  LOAD_P     VLOAD      VSS  VSS  sg13_lv_nmos w=40u l=40u ng=5
+XMLFN  LOAD_N     VLOAD      VSS  VSS  sg13_lv_nmos w=40u l=40u ng=5
+
+* CMFB-controlled loads, 2 uA each, L 20 um for a small gate node
+* Only the DAC share of the load current is controlled, so the small gate
+* node keeps the second pole of the CM loop well above its crossover.
+XMLCP  LOAD_P     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
+XMLCN  LOAD_N     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
+
+* fixed-load reference, 0.97 uA from IT1
+* The fixed loads take slightly less than the tails, leaving the controlled
+* loads near their centre. Fingers of equal width keep the 5:1 ratio.
+XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=18u l=20u
+XMLD   VLOAD      VLOAD      VSS  VSS  sg13_lv_nmos w=8u l=40u
+XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* load fast start, 10 uA into a diode of the same density
+* The leg mirrors IV1 because the IT1 node is slow, carrying 48 pF of tail
+* gates. Short L keeps its gate small, so that switching it off does not kick
+* IV1 and the VB1 replica just before HOLD opens.
+XMFL0  FAST_L1    IV1        VDD  VDD  sg13_lv_pmos w=10u l=2.5u
+XMFL1  FAST_L1    FAST_LOAD  FAST_L2 VSS sg13_lv_nmos w=2u l=0.13u
+XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
+XMFL3  FAST_L2    FAST_LOAD  VLOAD VSS sg13_lv_nmos w=4u l=0.13u
+
+* cascode bias, 1 uA from IC1, load replica plus 0.2 V across the resistor
+XMNB0  VCASN      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
+XRNB   VCASN      VCASN_D    VSS  rppd w=0.5u l=420u
+XMNB1  VCASN_D    VCASN_D    VSS  VSS  sg13_lv_nmos w=8u l=40u
+XMNBD  VCASN      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMNBE  VCASN_D    BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ----------------------------------------------------------------------------
+* CMFB1
+* ----------------------------------------------------------------------------
+
+* IC1 pin diode
+XMC0   IC1        IC1        VDD  VDD  sg13_lv_pmos w=8u l=8u
+XMC0U  IC1        BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+
+* tails, 1 uA per pair, L 8 um for 0.2 V headroom at slow
+XMCTA  CM_SA      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
+XMCTB  CM_SB      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
+
+* sense pairs, weak inversion for headroom at X1 common mode 0.45 V
+XMSA1  VSS        X1P        CM_SA CM_SA sg13_lv_pmos w=20u l=2u ng=2
+XMSA2  VCTRL      VCM        CM_SA CM_SA sg13_lv_pmos w=20u l=2u ng=2
+XMSB1  VSS        X1N        CM_SB CM_SB sg13_lv_pmos w=20u l=2u ng=2
+XMSB2  VCTRL      VCM        CM_SB CM_SB sg13_lv_pmos w=20u l=2u ng=2
+
+* controlled-load diode, half a controlled load
+XMCD   VCTRL      VCTRL      VSS  VSS  sg13_lv_nmos w=4u l=20u
+XMCDD  VCTRL      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ----------------------------------------------------------------------------
+* VB1 replica
+* ----------------------------------------------------------------------------
+
+* IV1 pin diode
+XMV0   IV1        IV1        VDD  VDD  sg13_lv_pmos w=4u l=10u
+XMV0U  IV1        BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+
+* nMOS reference, 1 uA
+XMV1   VREF_N     IV1        VDD  VDD  sg13_lv_pmos w=4u l=10u
+XMV2   VREF_N     VREF_N     VSS  VSS  sg13_lv_nmos w=2u l=4u
+XMV2D  VREF_N     BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* replica pair device at 1 uA, source 0.3 V below VDD through 300 kOhm
+XRVB   VDD        VB1_SRC    VSS  rppd w=0.5u l=577u
+XMVR   VB1        VB1        VB1_SRC VB1_SRC sg13_lv_pmos w=16u l=2u ng=2
+XMVS   VB1        VREF_N     VB1_FOOT VSS sg13_lv_nmos w=2u l=4u
+XMVSF  VB1_FOOT   BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+
+* VB1 fast start, the same replica at 20 uA
+* The leg is broken at its source, because opening the drain of this large
+* device kicks VB1 through its gate-drain capacitance just before HOLD opens.
+* The 14 kOhm resistor leaves about 1 kOhm for the switch.
+XMFV0  FAST_V1    FAST_VBB   VDD  VDD  sg13_lv_pmos w=2u l=0.13u
+XRFV   FAST_V1    FAST_V2    VSS  rppd w=2u l=108u
+XMFV1  VB1        VB1        FAST_V2 FAST_V2 sg13_lv_pmos w=320u l=2u ng=32
+XMFV2  FAST_V3    VREF_N     VSS  VSS  sg13_lv_nmos w=40u l=4u ng=20
+XMFV3  VB1        FAST_VB    FAST_V3 VSS sg13_lv_nmos w=1u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Integrating capacitors and reset
+* ----------------------------------------------------------------------------
+
+* C1 23 pF per side, V_unit1 80 mV with ID1 4 uA and 2 pF of integ2 input
+XC1P   X1P        VSS        cap_cmim w=123.8u l=123.8u
+XC1N   X1N        VSS        cap_cmim w=123.8u l=123.8u
+
+* reset switch
+XMRST  X1P        RESET      X1N  VSS  sg13_lv_nmos w=2u l=1u
+
+* ----------------------------------------------------------------------------
+* DAC1
+* ----------------------------------------------------------------------------
+
+* cascode bias, 1 uA, diode at the DAC density less 0.25 V
+XMDB0  VCASP_D    VCASP_D    VDD  VDD  sg13_lv_pmos w=5u l=20u
+XMDB0U VCASP_D    BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+XRDB   VCASP_D    VCASP      VSS  rppd w=0.5u l=480u
+XMDB1  VCASP      VREF_N     VCASP_F VSS sg13_lv_nmos w=2u l=4u
+XMDBF  VCASP_F    BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+
+* ID1 pin, cascoded diode, 400 um2 and W/L 1 for low noise in 0.4 V
+XMD0   DAC_M0     ID1        VDD  VDD  sg13_lv_pmos w=20u l=20u ng=2
+XMDC0  ID1        VCASP      DAC_M0 VDD sg13_lv_pmos w=20u l=2u ng=2
+XMD0U  ID1        BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+
+* DAC source, 4 uA
+XMD1   DAC_M1     ID1        VDD  VDD  sg13_lv_pmos w=20u l=20u ng=2
+XMDC1  DAC_OUT    VCASP      DAC_M1 VDD sg13_lv_pmos w=20u l=2u ng=2
+
+* steering, YP = 1 sources into X1N
+* Both switches conduct while RESET is applied, splitting ID1 equally.
+XMSP   X1P        STEER_P    DAC_OUT VDD sg13_lv_pmos w=4u l=0.5u
+XMSN   X1N        STEER_N    DAC_OUT VDD sg13_lv_pmos w=4u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+* wire load estimate
+CWX1P  X1P        VSS        60f
+CWX1N  X1N        VSS        60f
+CWGP   GATE_P     VSS        20f
+CWGN   GATE_N     VSS        20f
+CWSP   SRC_P      VSS        20f
+CWSN   SRC_N      VSS        20f
+CWVB   VB1        VSS        50f
+
+.ends integ1

@@ -1,0 +1,109 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Design review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only
+the specification and the plan. Each finding below was shown with a failing
+case and is fixed in the plan. The last column names the test or run that
+covers it in this project; where that part is not built yet, the item stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise budget without the split tails, loads and DAC1 reaches 73 to 85
+       uVrms at typical against 40
+     - Blocking
+     - Rdeg about 80 kOhm, tails and loads long and large, pair 160 um2, each
+       share listed
+     - gm1_noise at three corners; shares printed once in the block runs
+   * - R2
+     - A free-running clock while asleep costs about 0.67 uA in held flops
+     - Blocking
+     - sg13g2_lgcp_1 clock gate on EN ahead of every flop and the comparator
+       clock
+     - sleep at fast, 85 C, clock running; seq_tb releases at five clock phases
+   * - R3
+     - Whole-circuit runs without TMAX overrun the CI aim
+     - Risk
+     - Explicit TMAX, 64-clock state-corrected windows
+     - CPU time of each bench in the README
+   * - R4
+     - A raw 64-clock mean carries the integrator's state change
+     - Risk
+     - Mean estimated as (sum y + dV_X1 / V_unit) / N, with V_unit from the
+       same run
+     - tests/cases/test_bitmean.py (known drift, swapped sign, missing and
+       garbled records); mod_dc
+   * - R5
+     - A fixed VB1 leaves either the tail or the pair without headroom
+     - Blocking
+     - VB1 and VB2 from replicas of the pair devices beside each pair
+     - mod_dc and gm1_thd at fast; the X1 swing sweep is not built yet
+   * - R6
+     - Noise-sized loads cannot be biased within 10 us by CMFB1 alone
+     - Blocking
+     - Load fast-start leg until cycle 6
+     - wake at every corner; cmfb_stab with the full load gate capacitance
+   * - R7
+     - HOLD opens before the held gates and VB1 settle
+     - Risk
+     - VB fast-start followers until cycle 7, DACs parked during RESET
+     - wake at two EN phases
+   * - R8
+     - Pull-offs leave leaky long-channel mirrors across the supply asleep
+     - Risk
+     - Short-channel footers switched by BIAS_ON
+     - sleep at fast, 85 C
+   * - R9
+     - A 100 kOhm plate switch alone uses up the THD row at slow
+     - Risk
+     - Long-L plate switches, at most 10 kOhm over 0.3 to 0.9 V at slow
+     - gm1_thd at slow; the plate switch sweep is not built yet
+   * - R10
+     - The first integrator swings 23 % beyond its plan at -6 dBFS
+     - Margin
+     - C1 about 21 pF per side, C2 rescaled
+     - The model, not built yet
+
+2. Second review
+----------------
+
+A second reading of the plan raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VALID stays high long after the held gate charge has decayed, so a
+       20 ms reading drifts while it is flagged valid
+     - Blocking
+     - VALID falls 2000 cycles (1 ms) after HOLD opens and stays low until a
+       new release
+     - seq_tb (long reading); the reading time is in the port table
+   * - S2
+     - With split tails each source follows most of its gate, so above about
+       230 mV the tail near the rising gate leaves saturation at slow
+     - Risk
+     - The VB1 replica source sits 0.33 V below VDD; the tails are sized for
+       that
+     - The slow-corner Gm1 transfer check to 400 mV is not built yet

@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while the design was built: what failed, its cause and its fix. Figures are from schematic runs at the corner named.
+
+## Sequencer
+
+1. **Floating BIAS_ON in the transistor netlist.** The sequencer drew 18 uA static at typical. Yosys made the BIAS_ON port the same net as EN, and the SPICE writer named the net after the later port, so EN reached nothing. Fix: a buffer (`insbuf`) keeps the two ports apart, and the writer now stops when two ports share a net.
+2. **Timestep too small on the clock pin.** The sequencer alone stopped at 6.1 us with Gear integration and default tolerances. The clock pin had only a gate on it behind the 200 Ohm source. Fix: the top netlist carries a 50 fF wire load on CLK, which it has in any case.
+3. **Sleep current over the limit.** The whole macro drew 0.92 uA asleep at fast, 85 C, with 0.74 uA of it in the sequencer's 94 kit cells even with the clock stopped. A kit flip-flop leaks about 20 nA there, against the 0.57 nW that the typical Liberty gives at 25 C. Not fixed yet; the row stands in signoff/pending.
+
+## Comparator
+
+1. **Wrong decisions at 1 mV.** The first cut decided 1 mV inputs wrongly at slow and alternately at typical. The trapezoidal rule rang from step to step at the latch's metastable point, and the SR latch's state-dependent Miller load kicked OUTP and OUTN unequally. Fix: Gear integration for every run, and gates between OUTP/OUTN and the latch so that both see equal loads.
+2. **Latch stuck at its midpoint.** A smaller, longer tail (1/0.5 um) left the regenerative pair without enough current, and the outputs sat at 0.53 V for a whole evaluation. Fix: the tail is back at 4/0.13 um.
+3. **84 uA asleep.** The NAND latch with both inputs high has a metastable midpoint, which the operating point found and kept, with crowbar current in the latch and drivers. Fix: a RESET input forces the latch low in sleep and reset through the NOR gate ahead of it.
+
+## Bias
+
+1. **All currents 1000 times low.** The cascode gate line was an internal net and never reached the IREF port. Fix: the IREF net is the cascode gate line.
+2. **Sleep current 56 nA at fast, 85 C.** The BIAS_ON switches (0.25 um a finger) leaked, short-channel off current and the long cascode at VGS = 0. Fix: 0.05 um a finger, 14.5 nA, at a cost of 1 to 2 mV of matched drop.
+3. **ID1 noise 23.5 uV input-referred.** Flicker of the ID1 mirror and the reference dominated with single fingers. Fix: 2 x 2 series-parallel stacks, 14.6 uV, settling 2.46 us instead of 2.06 us.
+4. **Half-unit leg 6 to 12 % off.** Drawn as one wider finger, it suffered the narrow-width effect. Fix: two unit fingers in series, 0.06 % off.
+
+## First integrator
+
+1. **Mirror ratios wrong from unequal finger widths.** The 20x VB fast-start sink had 10 um fingers against a 2 um diode and gave 31 uA instead of 20, so VB1 was 150 mV low when HOLD opened. The loads had the same fault and X1 settled at 0.415 V. Fix: equal finger widths in every ratioed mirror.
+2. **IT1 node too slow.** It carried about 78 pF of gates from a 5 uA pin and was at 0.04 V after 2 us. Fix: the load fast-start leg mirrors IV1.
+3. **Fast-start legs kicked VB1 just before HOLD opened.** A large IV1 mirror device in the load leg kicked IV1 by 40 mV when FAST_LOAD fell, and switching the 20x replica off at its drain kicked VB1 by 55 mV. Fix: a small short-L device in the load leg, and the replica switched at its source. The held gates now sit within 1 mV of VB1.
+4. **Noise 44.2 uVrms at fast with 5 pF plates.** Shot noise of the pair's gate tunnelling current on the held node dominated. Fix: Cin = Cg = 10 pF, 32.4 uVrms at fast, which also halves the droop.
+5. **Sleep current 574 nA at fast, 85 C.** 528 nA was a bench artefact, the 10 MOhm pin resistors to VSS against the sleep pull-ups; the rest came from long-channel sinks at VGS = 0 and wide switches. Fix: short-channel footers, minimum-width logic and narrower switches, 13.8 nA.
+
+## Second integrator
+
+1. **Replica node not on the pin.** The replica and hold switches were on an internal VB2 net instead of IV2, and the pair was off. Fix: IV2 is the node.
+2. **Mirror ratios wrong in weak inversion.** Current per micron moved by up to 50 % with finger width, so the fast VB2 sink gave 31 uA instead of 20. Fix: equal fingers in every ratioed mirror.
+3. **Fast-start kick on VB2.** A 1000 um2 fast-load device on IC2 kicked VB2 by about 70 mV when FAST_LOAD fell, so HOLD opened 32 mV off. Fix: a 40 um2 short-channel device, -5 to +10 mV.
+4. **Low output resistance.** With pair and cascodes at L = 1 um the leak time constant was 54 us, a pole near 3 kHz in the band. Fix: L = 2 um for both, 95 us.
+5. **Sleep leakage 19.5 nA at fast.** A 4 um fast-VB switch leaked 9 nA. Fix: 1 um, 12.2 nA.
+6. **ID2 pin at 0.29 V at slow.** A 200 kOhm cascode-bias resistor pulled it below the bias block's compliance. Fix: 150 kOhm, 0.35 V.
