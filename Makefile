@@ -43,13 +43,15 @@ seq_tb: $(SEQ)/sequencer.v
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-# Whole modulator at typical with a DC and a 2 kHz input; bitstreams in build/typ
+# Whole modulator at typical, +200 mV DC and a -6 dBFS 2 kHz sine; bitstreams in build/typ
 typ: seq
 	@mkdir -p build/typ
 	signoff sim $(CONFIG) mod_dc --corner typ --out build/typ/dc
-	signoff sim $(CONFIG) mod_sine --corner typ --out build/typ/sine
-	$(PYTHON) benches/bitstream.py build/typ/dc/spec/mod_dc/typ/bits.txt build/typ/bitstream_dc.txt
-	$(PYTHON) benches/bitstream.py build/typ/sine/spec/mod_sine/typ/bits.txt build/typ/bitstream_sine.txt
+	signoff sim $(CONFIG) mod_dc --corner typ --at sine_amp=0.2 --out build/typ/sine
+	$(PYTHON) benches/bitmean.py build/typ/dc/spec/mod_dc/typ/bits.txt --threshold 0.6 \
+	    --count 64 --bits build/typ/bitstream_dc.txt
+	$(PYTHON) benches/bitmean.py build/typ/sine/spec/mod_dc/typ_sine_amp_0.2/bits.txt --threshold 0.6 \
+	    --count 128 --bits build/typ/bitstream_sine.txt
 
 bench: seq
 	signoff sim $(CONFIG) $(B) --corner $(C) --out build/bench/$(B)_$(C)

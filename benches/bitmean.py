@@ -9,6 +9,7 @@ integrator's differential output, VALID and the clock. Each cycle's bit and
 integrator state are sampled just before the next rising clock edge. The
 integrator moves by (u - y) V_unit in a cycle, so a regression of the state
 steps on the bits gives V_unit, and the mean is (sum(y) + dV / V_unit) / N.
+A bitstream that never toggles has the mean of its bit.
 """
 
 import argparse
@@ -71,8 +72,11 @@ def corrected_mean(bits, states):
         raise ValueError("need one more state sample than bits")
     if not np.all(np.abs(bits) == 1):
         raise ValueError("bits must be +1 or -1")
+
+    # A loop that has run away gives a constant bitstream, whose mean is its
+    # bit; with no toggle there is no V_unit and no correction.
     if np.all(bits == bits[0]):
-        raise ValueError("the bitstream does not toggle, so V_unit can't be measured")
+        return bits[0], float("nan"), bits[0]
 
     # steps = u V_unit - V_unit y, fitted by least squares
     steps = np.diff(states)
@@ -106,6 +110,7 @@ def main(argv=None):
     parser.add_argument("--before", type=float, default=10e-9, help="sampling time before each edge, s")
     parser.add_argument("--threshold", type=float, help="logic threshold, V (default SIGNOFF_VDD / 2)")
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    parser.add_argument("--bits", help="also write the window's bits, one +1 or -1 a line, to this file")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
@@ -119,12 +124,18 @@ def main(argv=None):
             raise ValueError("count must be 2 or more")
         bits, states = window(read_record(path), args.count, args.before, threshold)
         mean, unit, raw = corrected_mean(bits, states)
+        if args.bits:
+            with open(args.bits, "w") as handle:
+                handle.writelines(f"{int(bit):+d}\n" for bit in bits)
     except (OSError, ValueError) as error:
         print(f"bitmean: {error}", file=sys.stderr)
         return 1
     print(f"{args.prefix}mean = {mean:.5f}")
     print(f"{args.prefix}raw_mean = {raw:.5f}")
-    print(f"{args.prefix}v_unit_mv = {unit * 1e3:.3f}")
+    if np.isnan(unit):
+        print("bitmean: the bitstream does not toggle; the mean is uncorrected", file=sys.stderr)
+    else:
+        print(f"{args.prefix}v_unit_mv = {unit * 1e3:.3f}")
     return 0
 
 

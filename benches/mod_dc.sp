@@ -3,10 +3,13 @@
 * ---------------------------------------------------------------------------
 .include ../top/wisp.spice
 
-.param vin_dc   = 0.2
+* sine_amp is the differential peak; a sine run has no DC offset
 .param sine_amp = 0
+.param vin_dc   = {sine_amp > 0 ? 0 : 0.2}
 .param sine_hz  = 2k
 .param t_en     = 1u
+.param t_stop   = {sine_amp > 0 ? 100u : 57u}
+.csparam t_stop = {t_stop}
 
 * supply and reference
 * A supply ramp from zero stands in for the operating point, which takes
@@ -46,7 +49,7 @@ Cvalid valid 0    100f
 .control
 set num_threads=1
 save v(dout) v(valid) v(clk) v(xtop.x1p) v(xtop.x1n)
-tran 1n 57u 0 5n uic
+tran 1n $&t_stop 0 5n uic
 wrdata bits.txt v(dout) v(xtop.x1p)-v(xtop.x1n) v(valid) v(clk)
 .endc
 .end

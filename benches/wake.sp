@@ -3,77 +3,92 @@
 * ---------------------------------------------------------------------------
 .include ../top/wisp.spice
 
-.param vin_dc   = 0.2
-.param sine_amp = 0
-.param sine_hz  = 2k
-.param t_en     = 1u
+* Two macros in one run, released a quarter clock apart, so that no run
+* depends on a reset of the simulator between releases.
+.param vin_dc = 0.2
+.param t_ena  = 1u
+.param t_enb  = 1.125u
+.csparam t_ena = {t_ena}
+.csparam t_enb = {t_enb}
 
-* supply and reference
-* A supply ramp from zero stands in for the operating point, which takes
-* tens of thousands of iterations and once left the run on a bad path.
-Vdd    vdd   0    pwl(0 0 0.5u {vdd})
-Vref   vref  0    {vdd}
-Iref   vref  iref 5u
-Rref   iref  0    10meg
-Cref   iref  0    5p
-
-* inputs through the source impedance
-Vinp   inps  0    dc {0.6 + vin_dc / 2} sin({0.6 + vin_dc / 2} {sine_amp / 2} {sine_hz} {t_en})
-Vinn   inns  0    dc {0.6 - vin_dc / 2} sin({0.6 - vin_dc / 2} {-sine_amp / 2} {sine_hz} {t_en})
-Vcmi   cmis  0    0.6
-Rinp   inps  inp  1k
-Rinn   inns  inn  1k
-Rcmi   cmis  vcmi 1k
-
-* clock and enable with real edges
+* shared clock, inputs and trims
 Vclk   clks  0    pulse(0 {vdd} 100n 1n 1n 249n 500n)
-Rclk   clks  clk  200
-Ven    ens   0    pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
-Ren    ens   en   200
-
-* trims at code 4
-Rt1    vdd   t1   10k
+Vinp   inps  0    {0.6 + vin_dc / 2}
+Vinn   inns  0    {0.6 - vin_dc / 2}
+Vcmi   cmis  0    0.6
+Vtrim  vtrim 0    {vdd}
+Rt1    vtrim t1   10k
 Rt0    0     t0   10k
 
-XTOP   vdd 0 inp inn vcmi iref clk en
-+      t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
-+      dout valid wisp
+* macro a, released at t_ena
+* A supply ramp from zero stands in for the operating point.
+Vdda    vdda   0         pwl(0 0 0.5u {vdd})
+Vrefa   vrefa  0         {vdd}
+Irefa   vrefa  irefa  5u
+Rrefa   irefa  0         10meg
+Crefa   irefa  0         5p
+Rinpa   inps      inpa   1k
+Rinna   inns      inna   1k
+Rcmia   cmis      vcmia  1k
+Rclka   clks      clka   200
+Vena    ensa   0         pwl(0 0 {t_ena} 0 {t_ena + 1n} {vdd})
+Rena    ensa   ena    200
+Cdouta  douta  0         100f
+Cvalida valida 0         100f
+Xa      vdda 0 inpa inna vcmia irefa clka ena
++          t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
++          douta valida wisp
 
-* output loads
-Cdout  dout  0    100f
-Cvalid valid 0    100f
+* macro b, released at t_enb
+* A supply ramp from zero stands in for the operating point.
+Vddb    vddb   0         pwl(0 0 0.5u {vdd})
+Vrefb   vrefb  0         {vdd}
+Irefb   vrefb  irefb  5u
+Rrefb   irefb  0         10meg
+Crefb   irefb  0         5p
+Rinpb   inps      inpb   1k
+Rinnb   inns      innb   1k
+Rcmib   cmis      vcmib  1k
+Rclkb   clks      clkb   200
+Venb    ensb   0         pwl(0 0 {t_enb} 0 {t_enb + 1n} {vdd})
+Renb    ensb   enb    200
+Cdoutb  doutb  0         100f
+Cvalidb validb 0         100f
+Xb      vddb 0 inpb innb vcmib irefb clkb enb
++          t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
++          doutb validb wisp
 
 .control
 set num_threads=1
-save v(vdd) v(valid) v(xtop.x1p) v(xtop.x1n) v(xtop.vcm) i(vdd)
-+ i(v.xtop.vpit1) i(v.xtop.vpit2) i(v.xtop.vpid1) i(v.xtop.vpid2)
-+ i(v.xtop.vpic1) i(v.xtop.vpic2) i(v.xtop.vpiv1) i(v.xtop.vpiv2)
+save v(vdda) v(valida) v(xa.x1p) v(xa.x1n) v(xa.vcm) i(vdda) i(v.xa.vpit1) i(v.xa.vpit2) i(v.xa.vpid1) i(v.xa.vpid2) i(v.xa.vpic1) i(v.xa.vpic2) i(v.xa.vpiv1) i(v.xa.vpiv2) v(vddb) v(validb)
++ v(xb.x1p) v(xb.x1n) v(xb.vcm) i(vddb) i(v.xb.vpit1) i(v.xb.vpit2) i(v.xb.vpid1) i(v.xb.vpid2) i(v.xb.vpic1) i(v.xb.vpic2) i(v.xb.vpiv1) i(v.xb.vpiv2)
+tran 1n 42u 0 5n uic
 
-* The second release falls a quarter clock later in the cycle.
-foreach delay 1u 1.125u
-  alterparam t_en = $delay
-  reset
-  tran 1n 42u 0 5n uic
+let t10a = t_ena + 10u
+let t10b = t_enb + 10u
 
+foreach name a b
   unlet cm10 vcm tvalid ivdd vsupply
-  let t10 = $delay + 10u
-  meas tran cm10  find v(xtop.x1p)+v(xtop.x1n) at=$&t10
-  meas tran vcm   find v(xtop.vcm) at=41.9u
+  let t10 = t10$name
+
+  let x1sum = v(x$name.x1p) + v(x$name.x1n)
+  meas tran cm10 find x1sum at=$&t10
+  meas tran vcm  find v(x$name.vcm) at=41.9u
   let cm_err = abs(cm10 / 2 - vcm) * 1e3
   echo "cm_err_mv = $&cm_err"
 
   foreach line vpit1 vpit2 vpid1 vpid2 vpic1 vpic2 vpiv1 vpiv2
     unlet early final
-    meas tran early find i(v.xtop.$line) at=$&t10
-    meas tran final find i(v.xtop.$line) at=41.9u
+    meas tran early find i(v.x$name.$line) at=$&t10
+    meas tran final find i(v.x$name.$line) at=41.9u
     let error = abs(early / final - 1) * 100
     echo "bias_err_pct = $&error"
   end
 
-  meas tran tvalid when v(valid)=0.6 rise=1
+  meas tran tvalid when v(valid$name)=0.6 rise=1
   let t32 = tvalid + 16u
-  meas tran ivdd avg i(vdd) from=$&tvalid to=$&t32
-  meas tran vsupply avg v(vdd) from=$&tvalid to=$&t32
+  meas tran ivdd    avg i(vdd$name) from=$&tvalid to=$&t32
+  meas tran vsupply avg v(vdd$name) from=$&tvalid to=$&t32
   let power = -ivdd * vsupply * 1e6
   echo "active_uw = $&power"
 end

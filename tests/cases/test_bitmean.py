@@ -38,9 +38,16 @@ def test_correction_matters_and_has_the_right_sign():
     assert mean == pytest.approx(0.37, abs=1e-9)
 
 
-def test_constant_bitstream_fails():
+@pytest.mark.parametrize("bit", [1.0, -1.0])
+def test_constant_bitstream_reads_its_bit(bit):
+    mean, unit, raw = bitmean.corrected_mean(np.full(8, bit), np.linspace(0, 1, 9))
+    assert mean == bit and raw == bit
+    assert np.isnan(unit)
+
+
+def test_bits_other_than_plus_minus_one_fail():
     with pytest.raises(ValueError):
-        bitmean.corrected_mean(np.ones(8), np.linspace(0, 1, 9))
+        bitmean.corrected_mean(np.array([1.0, 0.0, -1.0]), np.zeros(4))
 
 
 def write_record(path, u, vdd=1.2, valid_at=3.2e-6, cycles=80):
@@ -102,3 +109,13 @@ def test_no_threshold_fails(tmp_path, monkeypatch):
     record = tmp_path / "bits.txt"
     write_record(record, 0.5)
     assert bitmean.main([str(record)]) == 1
+
+
+def test_bits_file(tmp_path):
+    record = tmp_path / "bits.txt"
+    write_record(record, 0.5)
+    out = tmp_path / "stream.txt"
+    assert bitmean.main([str(record), "--threshold", "0.6", "--count", "64", "--bits", str(out)]) == 0
+    bits = [int(line) for line in out.read_text().split()]
+    assert len(bits) == 64 and set(bits) <= {1, -1}
+    assert sum(bits) / 64 == pytest.approx(0.5, abs=0.05)
