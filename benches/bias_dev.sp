@@ -1,7 +1,6 @@
-bias_dev: bias mirror wake, sleep, compliance, trim and noise
-* ============================================================================
+* ---------------------------------------------------------------------------
 * bias_dev.sp  Development testbench for the bias mirror
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -9,9 +8,9 @@ bias_dev: bias mirror wake, sleep, compliance, trim and noise
 .include ../cells/bias.spice
 .options method=gear reltol=1e-4
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Supplies and logic levels
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Each copy of the block, the loads and the IREF sources have their own supply,
 * so that the block's own VDD current can be read apart.
 VDDWAKE   vdd_wake     0 {vdd}
@@ -23,9 +22,9 @@ VREFSUP   vref_supply  0 {vdd}
 VHI       hi           0 {vdd}
 VON       bias_on      0 PWL(0 0 5u 0 5.001u {vdd})
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * IREF sources, 5 uA behind 10 MOhm and 5 pF
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 IREFWAKE  vref_supply  iref_wake   5u
 RREFWAKE  iref_wake    0           10meg
 CREFWAKE  iref_wake    0           5p
@@ -39,9 +38,9 @@ IREFHIGH  vref_supply  iref_high   5u
 RREFHIGH  iref_high    0           10meg
 CREFHIGH  iref_high    0           5p
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Wake copy, pMOS diode loads, code 4
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 XWAKE vdd_wake 0 iref_wake bias_on hi 0 0 hi 0 0 hi 0 0 hi 0 0
 + wake_it1 wake_it2 wake_id1 wake_id2 wake_ic1 wake_ic2 wake_iv1 wake_iv2 vcm_wake bias
 
@@ -63,9 +62,9 @@ XML_IV1   load_iv1     load_iv1    vload vload sg13_lv_pmos w=4u l=2u ng=1
 XML_IV2   load_iv2     load_iv2    vload vload sg13_lv_pmos w=4u l=2u ng=1
 CVCMWAKE  vcm_wake     0           1p
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Sweep copy, every pin from VDD-1.0 V to VDD-0.4 V, code 4
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 VPINBASE  pin_base     0           {vdd-0.65}
 VPIN      pin          pin_base    0
 
@@ -83,9 +82,9 @@ VP_IV2    pin          sweep_iv2   0
 CVCMSWEEP vcm_sweep    0           1p
 HNOISE    id1_noise    0           VP_ID1 1
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * ID1 at codes 0 and 7
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 XLOW vdd_low 0 iref_low hi hi 0 0 hi 0 0 0 0 0 hi 0 0
 + pin pin id1_low pin pin pin pin pin vcm_low bias
 XHIGH vdd_high 0 iref_high hi hi 0 0 hi 0 0 hi hi hi hi 0 0
@@ -99,9 +98,9 @@ CVCMHIGH  vcm_high     0           1p
 .control
 set num_threads=1
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Compliance and trim codes
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Points 20 to 120 span VDD-0.9 V to VDD-0.4 V, point 70 is VDD-0.65 V.
 dc VPIN -0.35 0.25 0.005
 let first = 20
@@ -138,9 +137,9 @@ if err_code7 > err_codes_pct
 end
 print id1_code0_ua id1_code7_ua spread_max_pct pin_min_v
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * ID1 noise at VDD-0.65 V, 100 Hz to 8 kHz
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * ID1 is referred to the input through about 100 kOhm (0.4 V full scale / 4 uA).
 noise v(id1_noise) IREFSWEEP dec 20 100 8k
 setplot noise2
@@ -148,9 +147,9 @@ let id1_noise_parms = 1e12*onoise_total
 let id1_noise_uv = 1e6*100k*onoise_total
 print id1_noise_parms id1_noise_uv
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Sleep, then wake with BIAS_ON rising at 5 us
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 tran 10n 25u 0 10n
 meas tran sleep_vdd_a AVG i(VDDWAKE) FROM=2u TO=4.9u
 meas tran sleep_load_a AVG i(VLOAD) FROM=2u TO=4.9u

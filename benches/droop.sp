@@ -1,14 +1,12 @@
-* droop: held gate droop of the first Gm cell over 1 ms, referred to the input
-
-* ============================================================================
+* ---------------------------------------------------------------------------
 * droop.sp  Gate droop at +200 mV and 0 V, reset on
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Supplies and shared controls
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
@@ -24,9 +22,9 @@ VRST   RESET     0  {vdd}
 VYP    YP        0  0
 VYN    YN        0  {vdd}
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Cell at +200 mV
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 IITA   ITA   0     5u
 RITA   ITA   0     10meg
@@ -49,9 +47,9 @@ XA     VDD 0 INPA INNA VCMI X1PA X1NA VCM ITA IDA ICA IVA
 CX2PA  X1PA  0     2p
 CX2NA  X1NA  0     2p
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Cell at 0 V
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 IITB   ITB   0     5u
 RITB   ITB   0     10meg

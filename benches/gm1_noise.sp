@@ -1,14 +1,12 @@
-* gm1_noise: input-referred noise of the first Gm cell, 100 Hz to 8 kHz
-
-* ============================================================================
+* ---------------------------------------------------------------------------
 * gm1_noise.sp  Gm1 input-referred noise from .noise
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Supplies and references
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
@@ -24,9 +22,9 @@ RIC1   IC1   0     10meg
 IIV1   IV1   0     1u
 RIV1   IV1   0     10meg
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Controls after wake-up, DAC1 steered to one side
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VBON   BIAS_ON   0  {vdd}
 VFL    FAST_LOAD 0  0
@@ -38,17 +36,17 @@ VRST   RESET     0  0
 VYP    YP        0  {vdd}
 VYN    YN        0  0
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Differential input
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VIN    SIG   0     dc 0 ac 1
 EINP   INP   VCMI  SIG 0  0.5
 EINN   INN   VCMI  SIG 0 -0.5
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Device under test, outputs held at 0.45 V
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 +      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1

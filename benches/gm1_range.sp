@@ -54,23 +54,25 @@ XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 
 * X1 held at 0.45 V, then swung +-250 mV differential with the input at zero and
 * RESET released, so that the reset switch is open and DAC1 sits on one side
-VX1P   X1P   0     pwl(0 0.45 420u 0.45 470u 0.575 520u 0.325 570u 0.45)
-VX1N   X1N   0     pwl(0 0.45 420u 0.45 470u 0.325 520u 0.575 570u 0.45)
+* Each level is held 20 us before it is sampled, because C1's charging
+* current on a ramp reads as several % of ID1.
+VX1P   X1P   0     pwl(0 0.45 420u 0.45 430u 0.575 450u 0.575 460u 0.325 480u 0.325 490u 0.45)
+VX1N   X1N   0     pwl(0 0.45 420u 0.45 430u 0.325 450u 0.325 460u 0.575 480u 0.575 490u 0.45)
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save i(vx1p) i(vx1n) v(sig_p) v(sig_n)
-tran 0.25u 580u 0 0.25u
+tran 0.25u 500u 0 0.25u
 let iout = i(vx1p) - i(vx1n)
 let vin  = v(sig_p) - v(sig_n)
 wrdata gm1_range.txt vin iout
 
 * X1 swing error, as a share of ID1
 meas tran i_mid  find iout at=419u
-meas tran i_high find iout at=470u
-meas tran i_low  find iout at=520u
+meas tran i_high find iout at=449u
+meas tran i_low  find iout at=479u
 let swing_high = abs(i_high - i_mid) / 4u * 100
 let swing_low  = abs(i_low - i_mid) / 4u * 100
 echo "x1_swing_err_pct = $&swing_high"

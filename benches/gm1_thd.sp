@@ -1,14 +1,12 @@
-* gm1_thd: first Gm cell with its attenuator, 400 mVppd at 2 kHz
-
-* ============================================================================
+* ---------------------------------------------------------------------------
 * gm1_thd.sp  Gm1 distortion through the hold sequence
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Supplies and references
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
@@ -24,9 +22,9 @@ RIC1   IC1   0     10meg
 IIV1   IV1   0     1u
 RIV1   IV1   0     10meg
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Hold sequence
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * RESET stays on, so DAC1 is parked and its halves cancel.
 VBON   BIAS_ON   0  pwl(0 0 1n {vdd})
@@ -39,18 +37,18 @@ VRST   RESET     0  {vdd}
 VYP    YP        0  0
 VYN    YN        0  {vdd}
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Input, 200 mVpp per side through 1 kOhm
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VINP   SIG_P 0     sin(0.6 0.1 2k)
 VINN   SIG_N 0     sin(0.6 -0.1 2k)
 RINP   SIG_P INP   1k
 RINN   SIG_N INN   1k
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Device under test, outputs held at 0.45 V
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 +      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1

@@ -1,7 +1,6 @@
-* integ2_dev
-* ============================================================================
+* ---------------------------------------------------------------------------
 * integ2_dev.sp  integ2 balance, common mode, unit step and current
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .include ../cells/integ2.spice
 
@@ -11,18 +10,18 @@
 .param vbal = 0.12
 .param vlin = 0.15
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Supplies and reference
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VDDA   vdd_a      0          {vdd}
 VDDB   vdd_b      0          {vdd}
 VVCM   vcm_src    0          {vcm}
 RVCM   vcm_src    vcm        10k
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Sequencer controls, 1 ns edges, release at tr
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 VBON   bon_s      0          pwl(0 0 {tr} 0 {tr+1n} {vdd})
 VFL    fl_s       0          pwl(0 0 {tr} 0 {tr+1n} {vdd} {tr+4u} {vdd} {tr+4u+1n} 0)
@@ -47,9 +46,9 @@ VYNB   ynb_s      0          pwl(0 0 {tr+9.25u} 0 {tr+9.25u+1n} {vdd} {tr+11.25u
 RYPB   ypb_s      yp_b       500
 RYNB   ynb_s      yn_b       500
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * X1 drive, integ1 output impedance and C1
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * A: zero differential
 VX1A   x1a_s      0          {vcm}
@@ -70,9 +69,9 @@ RX1BN  x1bn_s     x1n_b      100k
 CX1BP  x1p_b      0          21p
 CX1BN  x1n_b      0          21p
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Bias pins, sunk through 10 MOhm, on with BIAS_ON
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * The 10 MOhm sits in series because the bias block's outputs are within 0.5 %
 * of nominal. A shunt would add up to 7 % to ID2 and shift the balance as much.
@@ -99,9 +98,9 @@ XSCB   ic2_bm     on_lvl     pin_sink inom=2u
 VSVB   iv2_b      iv2_bm     0
 XSVB   iv2_bm     on_lvl     pin_sink inom=1u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Blocks
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * A: X2 free, loaded by the comparator
 XA     vdd_a 0 x1p_a x1n_a x2p_a x2n_a vcm it2_a id2_a ic2_a iv2_a

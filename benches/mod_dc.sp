@@ -12,9 +12,7 @@
 .csparam t_stop = {t_stop}
 
 * supply and reference
-* A supply ramp from zero stands in for the operating point, which takes
-* tens of thousands of iterations and once left the run on a bad path.
-Vdd    vdd   0    pwl(0 0 0.5u {vdd})
+Vdd    vdd   0    {vdd}
 Vref   vref  0    {vdd}
 Iref   vref  iref 5u
 Rref   iref  0    10meg
@@ -49,7 +47,7 @@ Cvalid valid 0    100f
 .control
 set num_threads=1
 save v(dout) v(valid) v(clk) v(xtop.x1p) v(xtop.x1n)
-tran 1n $&t_stop 0 5n uic
+tran 1n $&t_stop 0 5n
 wrdata bits.txt v(dout) v(xtop.x1p)-v(xtop.x1n) v(valid) v(clk)
 .endc
 .end

@@ -9,9 +9,7 @@
 .param t_en     = 1
 
 * supply and reference
-* A supply ramp from zero stands in for the operating point, which takes
-* tens of thousands of iterations and once left the run on a bad path.
-Vdd    vdd   0    pwl(0 0 0.5u {vdd})
+Vdd    vdd   0    {vdd}
 Vref   vref  0    {vdd}
 Iref   vref  iref 5u
 Rref   iref  0    10meg
@@ -46,7 +44,7 @@ Cvalid valid 0    100f
 .control
 set num_threads=1
 save i(vdd) v(valid) v(dout)
-tran 1n 12u 0 5n uic
+tran 1n 12u 0 5n
 meas tran ivdd avg i(vdd) from=2u to=12u
 let iq = -ivdd * 1e6
 echo "iq_ua = $&iq"

@@ -21,48 +21,46 @@ Rt1    vtrim t1   10k
 Rt0    0     t0   10k
 
 * macro a, released at t_ena
-* A supply ramp from zero stands in for the operating point.
-Vdda    vdda   0         pwl(0 0 0.5u {vdd})
-Vrefa   vrefa  0         {vdd}
-Irefa   vrefa  irefa  5u
-Rrefa   irefa  0         10meg
-Crefa   irefa  0         5p
-Rinpa   inps      inpa   1k
-Rinna   inns      inna   1k
-Rcmia   cmis      vcmia  1k
-Rclka   clks      clka   200
-Vena    ensa   0         pwl(0 0 {t_ena} 0 {t_ena + 1n} {vdd})
-Rena    ensa   ena    200
-Cdouta  douta  0         100f
-Cvalida valida 0         100f
-Xa      vdda 0 inpa inna vcmia irefa clka ena
-+          t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
-+          douta valida wisp
+Vdda     vdda    0       {vdd}
+Vrefa    vrefa   0       {vdd}
+Irefa    vrefa   irefa   5u
+Rrefa    irefa   0       10meg
+Crefa    irefa   0       5p
+Rinpa    inps    inpa    1k
+Rinna    inns    inna    1k
+Rcmia    cmis    vcmia   1k
+Rclka    clks    clka    200
+Vena     ensa    0       pwl(0 0 {t_ena} 0 {t_ena + 1n} {vdd})
+Rena     ensa    ena     200
+Cdouta   douta   0       100f
+Cvalida  valida  0       100f
+Xa       vdda 0 inpa inna vcmia irefa clka ena
++        t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
++        douta valida wisp
 
 * macro b, released at t_enb
-* A supply ramp from zero stands in for the operating point.
-Vddb    vddb   0         pwl(0 0 0.5u {vdd})
-Vrefb   vrefb  0         {vdd}
-Irefb   vrefb  irefb  5u
-Rrefb   irefb  0         10meg
-Crefb   irefb  0         5p
-Rinpb   inps      inpb   1k
-Rinnb   inns      innb   1k
-Rcmib   cmis      vcmib  1k
-Rclkb   clks      clkb   200
-Venb    ensb   0         pwl(0 0 {t_enb} 0 {t_enb + 1n} {vdd})
-Renb    ensb   enb    200
-Cdoutb  doutb  0         100f
-Cvalidb validb 0         100f
-Xb      vddb 0 inpb innb vcmib irefb clkb enb
-+          t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
-+          doutb validb wisp
+Vddb     vddb    0       {vdd}
+Vrefb    vrefb   0       {vdd}
+Irefb    vrefb   irefb   5u
+Rrefb    irefb   0       10meg
+Crefb    irefb   0       5p
+Rinpb    inps    inpb    1k
+Rinnb    inns    innb    1k
+Rcmib    cmis    vcmib   1k
+Rclkb    clks    clkb    200
+Venb     ensb    0       pwl(0 0 {t_enb} 0 {t_enb + 1n} {vdd})
+Renb     ensb    enb     200
+Cdoutb   doutb   0       100f
+Cvalidb  validb  0       100f
+Xb       vddb 0 inpb innb vcmib irefb clkb enb
++        t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
++        doutb validb wisp
 
 .control
 set num_threads=1
 save v(vdda) v(valida) v(xa.x1p) v(xa.x1n) v(xa.vcm) i(vdda) i(v.xa.vpit1) i(v.xa.vpit2) i(v.xa.vpid1) i(v.xa.vpid2) i(v.xa.vpic1) i(v.xa.vpic2) i(v.xa.vpiv1) i(v.xa.vpiv2) v(vddb) v(validb)
 + v(xb.x1p) v(xb.x1n) v(xb.vcm) i(vddb) i(v.xb.vpit1) i(v.xb.vpit2) i(v.xb.vpid1) i(v.xb.vpid2) i(v.xb.vpic1) i(v.xb.vpic2) i(v.xb.vpiv1) i(v.xb.vpiv2)
-tran 1n 42u 0 5n uic
+tran 1n 42u 0 5n
 
 let t10a = t_ena + 10u
 let t10b = t_enb + 10u

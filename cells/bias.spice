@@ -1,6 +1,6 @@
-* ============================================================================
+* ---------------------------------------------------------------------------
 * bias.spice  Bias mirror with trims, sleep switches and VCM
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .subckt bias VDD VSS IREF BIAS_ON TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
 + TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
@@ -11,17 +11,17 @@
 * 1u of width at l=2u for each finger below it, which keeps all cascode sources
 * at one voltage whatever the trim code.
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Sleep control
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 XMINVP           BIAS_OFF           BIAS_ON      VDD               VDD  sg13_lv_pmos w=0.5u    l=0.13u  ng=1           ; static inverter
 XMINVN           BIAS_OFF           BIAS_ON      VSS               VSS  sg13_lv_nmos w=0.3u    l=0.13u  ng=1           ; short channel, leaks least asleep
 XMSHUNT          IREF               BIAS_OFF     VSS               VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1           ; IREF below 10 mV with the 5 uA source on
 CWOFF            BIAS_OFF           VSS          5f                                                                                       ; wire load estimate
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Reference
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * The resistor lifts the cascode gates 0.13 V above the mirror gates, which
 * puts the mirror drains near 0.19 V. At fast the reference cascode is left
 * with about 30 mV and runs in triode, so the outputs read about 1 % high there.
@@ -35,9 +35,9 @@ XMREFMIR2        ref_stack1         NGATE        VSS               VSS  sg13_lv_
 CWIREF           IREF               VSS          50f                                                                                      ; wire load estimate
 CWGATE           NGATE              VSS          50f                                                                                      ; wire load estimate
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Trimmed outputs, 12 fixed units and legs of 1, 2 and 4 units
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * The BIAS_ON switch sits between cascode and mirror device, where a millivolt
 * of drop moves the current by 0.1 % instead of about 2 % in the source.
 
@@ -115,9 +115,9 @@ XMID2_LEG4TRIM   id2_leg4_cascode   TRIM_DAC2_2  id2_leg4_trim     VSS  sg13_lv_
 XMID2_LEG4SW     id2_leg4_trim      BIAS_ON      id2_leg4_drain    VSS  sg13_lv_nmos w=0.2u    l=0.13u  ng=1
 XMID2_LEG4MIR    id2_leg4_drain     NGATE        VSS               VSS  sg13_lv_nmos w=1u      l=8u     ng=4
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Fixed outputs
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * IC1, 2 uA
 XMIC1CAS         IC1                IREF         ic1_cascode       VSS  sg13_lv_nmos w=32u     l=2u     ng=32          ; 32 fingers
@@ -139,9 +139,9 @@ XMIV2CAS         IV2                IREF         iv2_cascode       VSS  sg13_lv_
 XMIV2SW          iv2_cascode        BIAS_ON      iv2_drain         VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
 XMIV2MIR         iv2_drain          NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * VCM, 1 uA into 450 kOhm
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 XMVCMCAS         vcm_sink           IREF         vcm_cascode       VSS  sg13_lv_nmos w=16u     l=2u     ng=16          ; 16 fingers, 1 uA
 XMVCMSW          vcm_cascode        BIAS_ON      vcm_drain         VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
 XMVCMMIR         vcm_drain          NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16

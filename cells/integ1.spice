@@ -1,13 +1,13 @@
-* ============================================================================
+* ---------------------------------------------------------------------------
 * integ1.spice  first Gm-C integrator with attenuator and DAC1
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .subckt integ1 VDD VSS INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 + BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Control logic
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * bias enable
 * Minimum widths throughout the logic, because every off device leaks a few
@@ -36,9 +36,9 @@ XMG2B  STEER_P    RESET      STEER_PA VDD sg13_lv_pmos w=0.3u l=0.13u
 XMG2C  STEER_P    YN         VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMG2D  STEER_P    RESET      VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Input plates and attenuator
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * plate switches to VCMI
 * L = 1 um has a lower threshold than minimum length, so the gate stays in
@@ -54,14 +54,14 @@ XMINPP PLATE_P    PLATE_INB  INP  VDD  sg13_lv_pmos w=20u l=1u
 XMINNN PLATE_N    PLATE_IN   INN  VSS  sg13_lv_nmos w=10u l=1u
 XMINNP PLATE_N    PLATE_INB  INN  VDD  sg13_lv_pmos w=20u l=1u
 
-* Cin 10 pF, Cg 10 pF, alpha 0.49
+* Cin 10 pF, Cg 10 pF with the neutralization caps, alpha 0.49
 * Shot noise of the pair's gate tunnelling current on the held node sets the
 * noise at fast and 85 C, so the node is 20 pF rather than 10 pF. The larger
 * node also slows the droop.
 XCINP  PLATE_P    GATE_P     cap_cmim w=81.6u l=81.6u
 XCINN  PLATE_N    GATE_N     cap_cmim w=81.6u l=81.6u
-XCGP   GATE_P     VSS        cap_cmim w=81.6u l=81.6u
-XCGN   GATE_N     VSS        cap_cmim w=81.6u l=81.6u
+XCGP   GATE_P     VSS        cap_cmim w=81.07u l=81.07u
+XCGN   GATE_N     VSS        cap_cmim w=81.07u l=81.07u
 
 * hold switches, W/L 1 for 5 kOhm at slow (0.1 us on the 20 pF node)
 * Opened with the gate at VSS, the channel sits at VB1 and the switch leaks at
@@ -69,9 +69,9 @@ XCGN   GATE_N     VSS        cap_cmim w=81.6u l=81.6u
 XMHP   GATE_P     HOLD       VB1  VSS  sg13_lv_nmos w=4u l=4u
 XMHN   GATE_N     HOLD       VB1  VSS  sg13_lv_nmos w=4u l=4u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Gm1 pair
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * IT1 pin diode, same device as a tail
 XMT0   IT1        IT1        VDD  VDD  sg13_lv_pmos w=100u l=20u ng=4
@@ -86,16 +86,24 @@ XMTN   SRC_N      IT1        VDD  VDD  sg13_lv_pmos w=100u l=20u ng=4
 XM1    X1N        GATE_P     SRC_P SRC_P sg13_lv_pmos w=80u l=2u ng=8
 XM2    X1P        GATE_N     SRC_N SRC_N sg13_lv_pmos w=80u l=2u ng=8
 
+* cross neutralization, 0.13 pF
+* Each output feeds back to the held gate of the device that drives the other
+* output. The caps are four times the pair's drain overlap capacitance, so they
+* cancel that coupling and most of the output conductance of the pair and loads
+* as well. Larger caps turn the leak of the integrator negative at typical.
+XCNP   X1P        GATE_P     cap_cmim w=9.3u l=9.3u
+XCNN   X1N        GATE_N     cap_cmim w=9.3u l=9.3u
+
 * Rdeg 80 kOhm, set for ID1 = Gm1 x 0.4 V at typical
 XRDEG  SRC_P      SRC_N      VSS  rppd w=1u l=308.6u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Loads
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
-* cascodes, W/L 20 for a saturation voltage near 0.12 V
-XMCP   X1P        VCASN      LOAD_P VSS sg13_lv_nmos w=20u l=1u ng=2
-XMCN   X1N        VCASN      LOAD_N VSS sg13_lv_nmos w=20u l=1u ng=2
+* cascodes, W/L 20 for a saturation voltage near 0.12 V, L 4 um for gain
+XMCP   X1P        VCASN      LOAD_P VSS sg13_lv_nmos w=80u l=4u ng=8
+XMCN   X1N        VCASN      LOAD_N VSS sg13_lv_nmos w=80u l=4u ng=8
 
 * fixed loads, 5 uA, 1600 um2 each for flicker
 XMLFP  LOAD_P     VLOAD      VSS  VSS  sg13_lv_nmos w=40u l=40u ng=5
@@ -107,10 +115,12 @@ XMLFN  LOAD_N     VLOAD      VSS  VSS  sg13_lv_nmos w=40u l=40u ng=5
 XMLCP  LOAD_P     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
 XMLCN  LOAD_N     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
 
-* fixed-load reference, 0.97 uA from IT1
+* fixed-load reference, 1.02 uA from IT1
 * The fixed loads take slightly less than the tails, leaving the controlled
-* loads near their centre. Fingers of equal width keep the 5:1 ratio.
-XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=18u l=20u
+* loads near their centre. Fingers of equal width keep the 5:1 ratio. The
+* loads sit close to saturation and lose about 2 % of that ratio, so the
+* reference is set 2 % above a fifth of the tail current.
+XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=18.8u l=20u
 XMLD   VLOAD      VLOAD      VSS  VSS  sg13_lv_nmos w=8u l=40u
 XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
@@ -123,16 +133,18 @@ XMFL1  FAST_L1    FAST_LOAD  FAST_L2 VSS sg13_lv_nmos w=2u l=0.13u
 XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
 XMFL3  FAST_L2    FAST_LOAD  VLOAD VSS sg13_lv_nmos w=4u l=0.13u
 
-* cascode bias, 1 uA from IC1, load replica plus 0.2 V across the resistor
+* cascode bias, 1 uA from IC1, load replica plus 0.11 V across the resistor
+* The loads get only 0.22 V, so that the cascodes stay saturated with X1 down
+* to 0.325 V. Loads near saturation cost less than a cascode in triode.
 XMNB0  VCASN      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
-XRNB   VCASN      VCASN_D    VSS  rppd w=0.5u l=420u
+XRNB   VCASN      VCASN_D    VSS  rppd w=0.5u l=210u
 XMNB1  VCASN_D    VCASN_D    VSS  VSS  sg13_lv_nmos w=8u l=40u
 XMNBD  VCASN      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMNBE  VCASN_D    BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * CMFB1
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * IC1 pin diode
 XMC0   IC1        IC1        VDD  VDD  sg13_lv_pmos w=8u l=8u
@@ -152,9 +164,9 @@ XMSB2  VCTRL      VCM        CM_SB CM_SB sg13_lv_pmos w=20u l=2u ng=2
 XMCD   VCTRL      VCTRL      VSS  VSS  sg13_lv_nmos w=4u l=20u
 XMCDD  VCTRL      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * VB1 replica
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * IV1 pin diode
 XMV0   IV1        IV1        VDD  VDD  sg13_lv_pmos w=4u l=10u
@@ -181,9 +193,9 @@ XMFV1  VB1        VB1        FAST_V2 FAST_V2 sg13_lv_pmos w=320u l=2u ng=32
 XMFV2  FAST_V3    VREF_N     VSS  VSS  sg13_lv_nmos w=40u l=4u ng=20
 XMFV3  VB1        FAST_VB    FAST_V3 VSS sg13_lv_nmos w=1u l=0.13u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Integrating capacitors and reset
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * C1 23 pF per side, V_unit1 80 mV with ID1 4 uA and 2 pF of integ2 input
 XC1P   X1P        VSS        cap_cmim w=123.8u l=123.8u
@@ -192,9 +204,9 @@ XC1N   X1N        VSS        cap_cmim w=123.8u l=123.8u
 * reset switch
 XMRST  X1P        RESET      X1N  VSS  sg13_lv_nmos w=2u l=1u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * DAC1
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * cascode bias, 1 uA, diode at the DAC density less 0.25 V
 XMDB0  VCASP_D    VCASP_D    VDD  VDD  sg13_lv_pmos w=5u l=20u
@@ -217,9 +229,9 @@ XMDC1  DAC_OUT    VCASP      DAC_M1 VDD sg13_lv_pmos w=20u l=2u ng=2
 XMSP   X1P        STEER_P    DAC_OUT VDD sg13_lv_pmos w=4u l=0.5u
 XMSN   X1N        STEER_N    DAC_OUT VDD sg13_lv_pmos w=4u l=0.5u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Wire loads
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * wire load estimate
 CWX1P  X1P        VSS        60f

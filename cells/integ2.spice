@@ -1,6 +1,6 @@
-* ============================================================================
+* ---------------------------------------------------------------------------
 * integ2.spice  second Gm-C integrator with coupling caps and DAC2
-* ============================================================================
+* ---------------------------------------------------------------------------
 
 .subckt integ2 VDD VSS X1P X1N X2P X2N VCM IT2 ID2 IC2 IV2
 + BIAS_ON FAST_LOAD FAST_VB HOLD RESET YP YN
@@ -8,9 +8,9 @@
 * Ratioed mirrors are built from equal fingers. In weak inversion the current
 * per micron of these devices moves by up to 50 % with finger width.
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Control logic
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * bias enable
 XMI1P  BIAS_OFF   BIAS_ON    VDD       VDD       sg13_lv_pmos w=0.5u l=0.13u
@@ -27,9 +27,9 @@ XMG2B  STEER_P    RESET      STEER_PA  VDD       sg13_lv_pmos w=1u   l=0.13u
 XMG2C  STEER_P    YN         VSS       VSS       sg13_lv_nmos w=0.3u l=0.13u
 XMG2D  STEER_P    RESET      VSS       VSS       sg13_lv_nmos w=0.3u l=0.13u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Coupling capacitors and hold switches
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * Cin and Cg, 1 pF each, alpha 0.475 with the pair's gate
 * Gm2 offset and droop are divided by the first integrator's gain, so small
@@ -43,9 +43,9 @@ XCGN   GATE_N     VSS        cap_cmim w=25.7u l=25.7u
 XMHP   GATE_P     HOLD       IV2       VSS       sg13_lv_nmos w=0.5u l=2u
 XMHN   GATE_N     HOLD       IV2       VSS       sg13_lv_nmos w=0.5u l=2u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Gm2 pair
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * IT2 pin diode and pull-up
 XMT0   IT2        IT2        VDD       VDD       sg13_lv_pmos w=20u  l=10u ng=2
@@ -63,9 +63,9 @@ XM2    X2P        GATE_N     SRC_N     SRC_N     sg13_lv_pmos w=20u  l=2u ng=5
 * Rdeg 72 kOhm, set for ID2 = Gm2 x 0.12 V at typical (D near 2.7)
 XRDEG  SRC_P      SRC_N      VSS       rppd w=0.5u l=140u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Loads
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * cascodes, W/L 2 per finger for a low VGS so X2 may fall to 0.35 V
 XMCP   X2P        VCASN      LOAD_P    VSS       sg13_lv_nmos w=12u  l=2u ng=3
@@ -92,9 +92,9 @@ XMFL1  FAST_L1    FAST_LOAD  VLOAD     VSS       sg13_lv_nmos w=2u   l=0.13u
 XMFL2  VLOAD      FAST_LOAD  FAST_L2   VSS       sg13_lv_nmos w=2u   l=0.13u
 XMFL3  FAST_L2    VLOAD      VSS       VSS       sg13_lv_nmos w=10u  l=2u ng=10
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * CMFB2
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * IC2 pin diode and pull-up
 XMC0   IC2        IC2        VDD       VDD       sg13_lv_pmos w=20u  l=10u ng=2
@@ -110,9 +110,9 @@ XMSA2  VCASN      VCM        CM_SA     CM_SA     sg13_lv_pmos w=8u   l=1u
 XMSB1  VSS        X2N        CM_SB     CM_SB     sg13_lv_pmos w=8u   l=1u
 XMSB2  VCASN      VCM        CM_SB     CM_SB     sg13_lv_pmos w=8u   l=1u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * VB2 replica
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * replica pair device at 1 uA, source 0.25 V below VDD
 * The IV2 pin is the replica drain and carries VB2 to the hold switches.
@@ -132,9 +132,9 @@ XMFR0  FAST_R1    IC2        VDD       VDD       sg13_lv_pmos w=20u  l=10u ng=2
 XMFR1  FAST_R1    FAST_VB    FAST_NREF VSS       sg13_lv_nmos w=1u   l=0.13u
 XMFR2  FAST_NREF  FAST_NREF  VSS       VSS       sg13_lv_nmos w=2u   l=4u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Integrating capacitors and reset
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * C2, 9.8 pF per side for 50 mV of X2 differential per unit
 XC2P1  X2P        VSS        cap_cmim w=57u l=57u
@@ -144,9 +144,9 @@ XC2N2  X2N        VSS        cap_cmim w=57u l=57u
 
 XMRST  X2P        RESET      X2N       VSS       sg13_lv_nmos w=1u   l=0.5u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * DAC2
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * ID2 pin, cascoded diode biased by its own 0.15 V resistor drop
 * The drop is kept small so that the pin stays above 0.3 V at slow.
@@ -163,9 +163,9 @@ XMDC1  DAC_OUT    ID2        DAC_M1    VDD       sg13_lv_pmos w=8u   l=2u
 XMSP   X2P        STEER_P    DAC_OUT   VDD       sg13_lv_pmos w=1u   l=0.5u
 XMSN   X2N        STEER_N    DAC_OUT   VDD       sg13_lv_pmos w=1u   l=0.5u
 
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Wire loads
-* ----------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 
 * wire load estimate
 CWX2P  X2P        VSS        20f

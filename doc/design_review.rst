@@ -52,7 +52,8 @@ signoff/pending.
      - A fixed VB1 leaves either the tail or the pair without headroom
      - Blocking
      - VB1 and VB2 from replicas of the pair devices beside each pair
-     - mod_dc and gm1_thd at fast; the X1 swing sweep is not built yet
+     - mod_dc and gm1_thd at fast; row x1_swing (gm1_range, X1 at +-250 mV
+       differential, at most 0.2 % of ID1 at every corner)
    * - R6
      - Noise-sized loads cannot be biased within 10 us by CMFB1 alone
      - Blocking
@@ -72,7 +73,8 @@ signoff/pending.
      - A 100 kOhm plate switch alone uses up the THD row at slow
      - Risk
      - Long-L plate switches, at most 10 kOhm over 0.3 to 0.9 V at slow
-     - gm1_thd at slow; the plate switch sweep is not built yet
+     - gm1_thd at slow; the plate switch sweep was run once on the block
+       (2.14 kOhm worst at slow, near 0.7 V) and is not a bench
    * - R10
      - The first integrator swings 23 % beyond its plan at -6 dBFS
      - Margin
@@ -106,4 +108,5 @@ A second reading of the plan raised the cases below.
      - Risk
      - The VB1 replica source sits 0.33 V below VDD; the tails are sized for
        that
-     - The slow-corner Gm1 transfer check to 400 mV is not built yet
+     - Row gm1_fullscale (gm1_range, transfer error at +-400 mV at most
+       1.25 % at every corner, the compression that the THD row allows)

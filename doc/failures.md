@@ -29,6 +29,10 @@ Each entry is a failure met while the design was built: what failed, its cause a
 4. **Noise 44.2 uVrms at fast with 5 pF plates.** Shot noise of the pair's gate tunnelling current on the held node dominated. Fix: Cin = Cg = 10 pF, 32.4 uVrms at fast, which also halves the droop.
 5. **Sleep current 574 nA at fast, 85 C.** 528 nA was a bench artefact, the 10 MOhm pin resistors to VSS against the sleep pull-ups; the rest came from long-channel sinks at VGS = 0 and wide switches. Fix: short-channel footers, minimum-width logic and narrower switches, 13.8 nA.
 
+6. **X1 swing error read as 4 to 7.5 % of ID1.** The gm1_range bench sampled the output current at the corners of the X1 ramp, where C1's charging current (2 C1 dV/dt, 2.9 and 5.75 % of ID1 at typical) dominated, and the leak was first put at a 35 us time constant. Fix: the bench holds each X1 level for 20 us before it samples. The true error was 1.1 to 1.5 %.
+7. **Leak of 1.1 to 1.5 % at +-250 mV.** Half came from the pair's drain conductance and half from its drain-to-gate coupling onto the held gates, and the load cascodes (L = 1 um, 0.17 V across) left saturation near X1 = 0.35 V. Fix: cross-coupled 0.13 pF neutralising capacitors from each output to the opposite held gate, Cg reduced by their area to keep alpha, load cascodes at L = 4 um and their bias 0.11 V lower, and the fixed-load reference widened by 4 % to restore the common mode. Error 0.02 / 0.19 / 0.10 % (typical, slow, fast).
+8. **Cascoded pair, rejected.** pMOS cascodes on the pair drains cut the swing error to 0.3 %, but the pair's sources follow the gate signal, so a fixed cascode gate pushed the pair into triode: THD -47 dBc, full-scale error 6.7 to 8.7 % and 6.1 mV droop at fast. Removed in favour of the neutralising capacitors.
+
 ## Second integrator
 
 1. **Replica node not on the pin.** The replica and hold switches were on an internal VB2 net instead of IV2, and the pair was off. Fix: IV2 is the node.
