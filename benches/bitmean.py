@@ -18,32 +18,15 @@ import sys
 
 import numpy as np
 
+from wrdata import read_columns
+
 VECTORS = ("dout", "x1", "valid", "clock")
 
 
 def read_record(path):
     """Return a dict of time and the four vectors from a wrdata file."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * len(VECTORS):
-                raise ValueError(f"{path}:{number}: expected {2 * len(VECTORS)} columns, found {len(fields)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 4:
-        raise ValueError(f"{path}: fewer than 4 samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite sample")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
-    record = {"time": time}
+    data = read_columns(path, 2 * len(VECTORS), minimum=4)
+    record = {"time": data[:, 0]}
     for index, name in enumerate(VECTORS):
         record[name] = data[:, 2 * index + 1]
     return record

@@ -15,31 +15,15 @@ import sys
 
 import numpy as np
 
+from wrdata import read_columns
+
 POINTS_PER_PERIOD = 1024
 HARMONICS = range(2, 10)
 
 
 def read_record(path):
     """Return (time, value) from an ngspice wrdata file with one vector."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-            try:
-                rows.append((float(fields[0]), float(fields[1])))
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than 2 samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite sample")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
+    data = read_columns(path, 2)
     return data[:, 0], data[:, 1]
 
 

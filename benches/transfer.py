@@ -16,25 +16,15 @@ import sys
 
 import numpy as np
 
+from wrdata import read_columns
+
 
 def read_record(path, until=None):
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise ValueError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number: {line.strip()}") from None
-    data = np.array(rows)
+    data = read_columns(path, 4, minimum=8)
     if until is not None:
         data = data[data[:, 0] <= until]
-    if len(data) < 8 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: too few or non-finite samples")
+    if len(data) < 8:
+        raise ValueError(f"{path}: fewer than 8 samples before {until} s")
     return data[:, 1], data[:, 3]
 
 
