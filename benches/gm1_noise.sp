@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
+.include ../cells/bias.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -10,17 +11,15 @@
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-VCM    VCM   0     0.45
 
-* bias pins, sunk through 10 MOhm
-IIT1   IT1   0     5u
-RIT1   IT1   0     10meg
-IID1   ID1   0     4u
-RID1   ID1   0     10meg
-IIC1   IC1   0     2u
-RIC1   IC1   0     10meg
-IIV1   IV1   0     1u
-RIV1   IV1   0     10meg
+* bias block with the bench's reference source; its unused legs sink from VDD
+IREF   VDD   IREF  5u
+RREF   IREF  0     10meg
+CREF   IREF  0     5p
+VTRIM  TRIM1 0     {vdd}
+VTRIM0 TRIM0 0     0
+XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
++      IT1 VDD ID1 VDD IC1 VDD IV1 VDD VCM bias
 
 * ---------------------------------------------------------------------------
 * Controls after wake-up, DAC1 steered to one side
@@ -68,10 +67,11 @@ ROUT   IOUT  0     1 noisy=0
 
 .control
 set num_threads=1
-noise v(IOUT) VIN dec 40 100 8k
+noise v(IOUT) VIN dec 40 100 8k 1
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+print all > shares.txt
 .endc
 
 .end
