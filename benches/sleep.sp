@@ -41,6 +41,11 @@ XTOP   vdd 0 inp inn vcmi iref clk en
 Cdout  dout  0    100f
 Cvalid valid 0    100f
 
+* A 1 TOhm shunt on every node lets the sleep operating point converge; at
+* 1 pA a volt it is far below the leakage of any node, and without it the
+* slow corner's operating point failed after every stepping method.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save i(vdd) v(valid) v(dout)

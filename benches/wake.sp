@@ -56,6 +56,11 @@ Xb       vddb 0 inpb innb vcmib irefb clkb enb
 +        t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
 +        doutb validb wisp
 
+* A 1 TOhm shunt on every node lets the sleep operating point converge; at
+* 1 pA a volt it is far below the leakage of any node, and without it the
+* slow corner's operating point failed after every stepping method.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(vdda) v(valida) v(xa.x1p) v(xa.x1n) v(xa.vcm) i(vdda) i(v.xa.vpit1) i(v.xa.vpit2) i(v.xa.vpid1) i(v.xa.vpid2) i(v.xa.vpic1) i(v.xa.vpic2) i(v.xa.vpiv1) i(v.xa.vpiv2) v(vddb) v(validb)
@@ -67,26 +72,26 @@ let t10b = t_enb + 10u
 
 foreach name a b
   unlet cm10 vcm tvalid ivdd vsupply
-  let t10 = t10$name
+  let t10 = t10{$name}
 
-  let x1sum = v(x$name.x1p) + v(x$name.x1n)
+  let x1sum = v(x{$name}.x1p) + v(x{$name}.x1n)
   meas tran cm10 find x1sum at=$&t10
-  meas tran vcm  find v(x$name.vcm) at=41.9u
+  meas tran vcm  find v(x{$name}.vcm) at=41.9u
   let cm_err = abs(cm10 / 2 - vcm) * 1e3
   echo "cm_err_mv = $&cm_err"
 
   foreach line vpit1 vpit2 vpid1 vpid2 vpic1 vpic2 vpiv1 vpiv2
     unlet early final
-    meas tran early find i(v.x$name.$line) at=$&t10
-    meas tran final find i(v.x$name.$line) at=41.9u
+    meas tran early find i(v.x{$name}.$line) at=$&t10
+    meas tran final find i(v.x{$name}.$line) at=41.9u
     let error = abs(early / final - 1) * 100
     echo "bias_err_pct = $&error"
   end
 
-  meas tran tvalid when v(valid$name)=0.6 rise=1
+  meas tran tvalid when v(valid{$name})=0.6 rise=1
   let t32 = tvalid + 16u
-  meas tran ivdd    avg i(vdd$name) from=$&tvalid to=$&t32
-  meas tran vsupply avg v(vdd$name) from=$&tvalid to=$&t32
+  meas tran ivdd    avg i(vdd{$name}) from=$&tvalid to=$&t32
+  meas tran vsupply avg v(vdd{$name}) from=$&tvalid to=$&t32
   let power = -ivdd * vsupply * 1e6
   echo "active_uw = $&power"
 end

@@ -27,9 +27,10 @@ signoff/pending.
      - Noise budget without the split tails, loads and DAC1 reaches 73 to 85
        uVrms at typical against 40
      - Blocking
-     - Rdeg about 80 kOhm, tails and loads long and large, pair 160 um2, each
-       share listed
-     - gm1_noise at three corners; shares printed once in the block runs
+     - Rdeg about 80 kOhm, tails and loads long and large, pair 160 um2,
+       10 pF plates for the gate tunnelling shot noise
+     - gm1_noise at every corner, with the bias block's legs in the bench,
+       printing each device's share of the noise power
    * - R2
      - A free-running clock while asleep costs about 0.67 uA in held flops
      - Blocking
