@@ -56,15 +56,19 @@ Xb       vddb 0 inpb innb vcmib irefb clkb enb
 +        t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
 +        doutb validb wisp
 
-* A 1 TOhm shunt on every node lets the sleep operating point converge; at
-* 1 pA a volt it is far below the leakage of any node, and without it the
-* slow corner's operating point failed after every stepping method.
-.options rshunt=1e12
+* A 10 GOhm shunt on every node lets the sleep operating point of two macros
+* converge at the slow corner, where 1 TOhm did not. It draws about 0.1 uA a
+* macro, against about 50 uA running.
+.options rshunt=1e10
 
 .control
 set num_threads=1
 save v(vdda) v(valida) v(xa.x1p) v(xa.x1n) v(xa.vcm) i(vdda) i(v.xa.vpit1) i(v.xa.vpit2) i(v.xa.vpid1) i(v.xa.vpid2) i(v.xa.vpic1) i(v.xa.vpic2) i(v.xa.vpiv1) i(v.xa.vpiv2) v(vddb) v(validb)
 + v(xb.x1p) v(xb.x1n) v(xb.vcm) i(vddb) i(v.xb.vpit1) i(v.xb.vpit2) i(v.xb.vpid1) i(v.xb.vpid2) i(v.xb.vpic1) i(v.xb.vpic2) i(v.xb.vpiv1) i(v.xb.vpiv2)
++ @n.xa.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xa.xint1.xmlfn.nsg13_lv_nmos[ids]
++ @n.xa.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xa.xint1.xmlcn.nsg13_lv_nmos[ids]
++ @n.xb.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xb.xint1.xmlfn.nsg13_lv_nmos[ids]
++ @n.xb.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xb.xint1.xmlcn.nsg13_lv_nmos[ids]
 tran 1n 42u 0 5n
 
 let t10a = t_ena + 10u
@@ -74,18 +78,31 @@ foreach name a b
   unlet cm10 vcm tvalid ivdd vsupply
   let t10 = t10{$name}
 
+  * final values 60 cycles later, at the same clock phase
+  let t40 = t10 + 30u
+
   let x1sum = v(x{$name}.x1p) + v(x{$name}.x1n)
   meas tran cm10 find x1sum at=$&t10
-  meas tran vcm  find v(x{$name}.vcm) at=41.9u
+  meas tran vcm  find v(x{$name}.vcm) at=$&t40
   let cm_err = abs(cm10 / 2 - vcm) * 1e3
   echo "cm_err_mv = $&cm_err"
 
   foreach line vpit1 vpit2 vpid1 vpid2 vpic1 vpic2 vpiv1 vpiv2
     unlet early final
     meas tran early find i(v.x{$name}.$line) at=$&t10
-    meas tran final find i(v.x{$name}.$line) at=41.9u
+    meas tran final find i(v.x{$name}.$line) at=$&t40
     let error = abs(early / final - 1) * 100
     echo "bias_err_pct = $&error"
+  end
+
+  * first-integrator loads, fixed and CMFB-controlled, both sides together
+  foreach load xmlf xmlc
+    unlet early final
+    let both = @n.x{$name}.xint1.{$load}p.nsg13_lv_nmos[ids] + @n.x{$name}.xint1.{$load}n.nsg13_lv_nmos[ids]
+    meas tran early find both at=$&t10
+    meas tran final find both at=$&t40
+    let error = abs(early / final - 1) * 100
+    echo "load_err_pct = $&error"
   end
 
   meas tran tvalid when v(valid{$name})=0.6 rise=1

@@ -59,12 +59,14 @@ signoff/pending.
      - Noise-sized loads cannot be biased within 10 us by CMFB1 alone
      - Blocking
      - Load fast-start leg until cycle 6
-     - wake at every corner; cmfb_stab with the full load gate capacitance
+     - wake at every corner, two releases a quarter clock apart, printing
+       the bias-line and first-integrator load currents and the X1 common
+       mode at 10 us; cmfb_stab with the full load gate capacitance
    * - R7
      - HOLD opens before the held gates and VB1 settle
      - Risk
      - VB fast-start followers until cycle 7, DACs parked during RESET
-     - wake at two EN phases
+     - wake, two macros released a quarter clock apart in one run
    * - R8
      - Pull-offs leave leaky long-channel mirrors across the supply asleep
      - Risk
