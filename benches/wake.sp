@@ -69,6 +69,8 @@ save v(vdda) v(valida) v(xa.x1p) v(xa.x1n) v(xa.vcm) i(vdda) i(v.xa.vpit1) i(v.x
 + @n.xa.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xa.xint1.xmlcn.nsg13_lv_nmos[ids]
 + @n.xb.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xb.xint1.xmlfn.nsg13_lv_nmos[ids]
 + @n.xb.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xb.xint1.xmlcn.nsg13_lv_nmos[ids]
++ @n.xa.xint1.xmtp.nsg13_lv_pmos[ids] @n.xa.xint1.xmtn.nsg13_lv_pmos[ids]
++ @n.xb.xint1.xmtp.nsg13_lv_pmos[ids] @n.xb.xint1.xmtn.nsg13_lv_pmos[ids]
 tran 1n 42u 0 5n
 
 let t10a = t_ena + 10u
@@ -95,14 +97,23 @@ foreach name a b
     echo "bias_err_pct = $&error"
   end
 
-  * first-integrator loads, fixed and CMFB-controlled, both sides together
+  * first-integrator tails and loads, both sides together
+  unlet early final
+  let both = @n.x{$name}.xint1.xmtp.nsg13_lv_pmos[ids] + @n.x{$name}.xint1.xmtn.nsg13_lv_pmos[ids]
+  meas tran early find both at=$&t10
+  meas tran final find both at=$&t40
+  let error = abs(early / final - 1) * 100
+  echo "integ1 tails"
+  echo "bias_err_pct = $&error"
+
   foreach load xmlf xmlc
     unlet early final
     let both = @n.x{$name}.xint1.{$load}p.nsg13_lv_nmos[ids] + @n.x{$name}.xint1.{$load}n.nsg13_lv_nmos[ids]
     meas tran early find both at=$&t10
     meas tran final find both at=$&t40
     let error = abs(early / final - 1) * 100
-    echo "load_err_pct = $&error"
+    echo "integ1 $load loads"
+    echo "bias_err_pct = $&error"
   end
 
   meas tran tvalid when v(valid{$name})=0.6 rise=1

@@ -59,9 +59,10 @@ signoff/pending.
      - Noise-sized loads cannot be biased within 10 us by CMFB1 alone
      - Blocking
      - Load fast-start leg until cycle 6
-     - wake at every corner, two releases a quarter clock apart, printing
-       the bias-line and first-integrator load currents and the X1 common
-       mode at 10 us; cmfb_stab with the full load gate capacitance
+     - wake at every corner, two releases a quarter clock apart, judging the
+       bias lines and the first integrator's tails and loads at 10 us (the
+       controlled loads miss, so wake_bias is pending); cmfb_stab with the
+       full load gate capacitance
    * - R7
      - HOLD opens before the held gates and VB1 settle
      - Risk
