@@ -17,9 +17,32 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure of the run named. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing is drawn or extracted yet, so the rows that the specification calls extracted are still judged on the schematic. Rows that are unmet or not built stand in signoff/pending with their reasons.
+The table below gives each row of the specification with its figure from the CI run of commit 6b84c23 (`bash .ci/run` in a fresh clone). "Schematic" means the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification calls extracted are still judged on the schematic. The first integrator's load currents were printed apart in that run and are judged under wake_bias from commit ab5381c on. Rows that are unmet or not built stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.514 | typical | schematic |
+| dc_mean | 0.50 ± 0.12 | 0.495 / 0.514 / 0.530 | slow / typical / fast | schematic |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 8.8 | slow | schematic |
+| wake_bias, bias lines at 10 us | ≤ 2 % | 0.007 | typical | schematic |
+| wake_bias, first-integrator controlled loads at 10 us | ≤ 2 % | 23 / 2.3 / 2.1, unmet | slow / typical / fast | schematic |
+| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -69.8 / -66.9 / -64.2 | slow / typical / fast | schematic |
+| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -66.7 | typical | schematic |
+| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 31.7 / 32.7 / 35.7 | slow / typical / fast | schematic, .noise |
+| droop over 1 ms, input-referred | ≤ 5 mV | 0.48 / 4.35 | slow 85 C / fast 85 C | schematic |
+| active_power | ≤ 100 uW | 60.5 | typical | schematic |
+| sleep_current | ≤ 0.5 uA | 0.91, unmet | fast 85 C | schematic |
+| cmfb1_phase_margin | ≥ 60° | 72.3 | fast (worst) | schematic |
+| cmfb2_phase_margin | ≥ 60° | 78.9 | fast (worst) | schematic |
+| sndr, -6 dBFS at 2 kHz | ≥ 58 dB | not built | | model |
+| sndr_stretch | ≥ 64 dB | not built | | model |
+| model_agreement | ≤ 0.01 | not built | | model |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
+| flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
+| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 1.04 | fast (worst) | schematic |
+| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.19 | slow (worst) | schematic |
+
+The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 3. Ports
 
@@ -54,9 +77,21 @@ Two commands do the set-up and the main work on a fresh machine:
 
 ## 5. Benches and CPU time
 
-The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlist. The whole-circuit decks include top/wisp.spice with every block as transistors and the sequencer as kit standard cells. The CPU times below are from the run named, for one thread a run, as a benchmark that gates nothing.
+The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlist. The whole-circuit decks include top/wisp.spice with every block as transistors and the sequencer as kit standard cells. The CPU times below are from the CI run of commit 6b84c23, one thread a run, as a benchmark that gates nothing.
 
-CPU_TABLE
+| Bench | Runs | CPU time a run |
+|---|---|---|
+| mod_dc | 3 corners | 15 to 16 min |
+| wake | 3 corners, two macros a run | 25 to 29 min |
+| sleep | fast, 85 C | 1.8 min |
+| gm1_thd | 3 corners and 20 samples | 5 to 9 s |
+| gm1_noise | 3 corners | 1 to 3 s |
+| droop | slow and fast at 85 C | 3 s |
+| cmfb_stab | 3 corners | 1 to 2 s |
+| gm1_range | 3 corners | 3 to 5 s |
+| seq_tb | once | 1 s |
+
+The whole CI run took 40 min on 8 cores (141 min of CPU), and the two planted faults took 12 min of it. A whole-circuit run takes 15 to 29 min on one thread, over the 6 min that the plan aims at. Most of that is the sequencer's 1100 transistors in kit standard cells, against 270 in the analog blocks.
 
 ## 6. Documents
 
