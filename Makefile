@@ -44,10 +44,12 @@ seq_tb: $(SEQ)/sequencer.v
 # Simulation
 # ---------------------------------------------------------------------------
 # Whole modulator at typical, +200 mV DC and a -6 dBFS 2 kHz sine; bitstreams in build/typ
+# The sine run misses the DC-mean rows by design, so its verdict is ignored;
+# bitmean.py fails on a missing or short record.
 typ: seq
 	@mkdir -p build/typ
 	signoff sim $(CONFIG) mod_dc --corner typ --out build/typ/dc
-	signoff sim $(CONFIG) mod_dc --corner typ --at sine_amp=0.2 --out build/typ/sine
+	-signoff sim $(CONFIG) mod_dc --corner typ --at sine_amp=0.2 --out build/typ/sine
 	$(PYTHON) benches/bitmean.py build/typ/dc/spec/mod_dc/typ/bits.txt --threshold 0.6 \
 	    --count 64 --bits build/typ/bitstream_dc.txt
 	$(PYTHON) benches/bitmean.py build/typ/sine/spec/mod_dc/typ_sine_amp_0.2/bits.txt --threshold 0.6 \
