@@ -92,7 +92,6 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=64, help="clocks in the window")
     parser.add_argument("--before", type=float, default=10e-9, help="sampling time before each edge, s")
     parser.add_argument("--threshold", type=float, help="logic threshold, V (default SIGNOFF_VDD / 2)")
-    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     parser.add_argument("--bits", help="also write the window's bits, one +1 or -1 a line, to this file")
     args = parser.parse_args(argv)
 
@@ -113,12 +112,12 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"bitmean: {error}", file=sys.stderr)
         return 1
-    print(f"{args.prefix}mean = {mean:.5f}")
-    print(f"{args.prefix}raw_mean = {raw:.5f}")
+    print(f"mean = {mean:.5f}")
+    print(f"raw_mean = {raw:.5f}")
     if np.isnan(unit):
         print("bitmean: the bitstream does not toggle; the mean is uncorrected", file=sys.stderr)
     else:
-        print(f"{args.prefix}v_unit_mv = {unit * 1e3:.3f}")
+        print(f"v_unit_mv = {unit * 1e3:.3f}")
     return 0
 
 
