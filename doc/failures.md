@@ -7,15 +7,15 @@ Each entry is a failure met while the design was built: what failed, its cause a
 1. **Timestep too small at IREF.** Whole-circuit runs stopped at 27.6 us (typical) and at 0.33 us (slow power-up) with ngspice unable to converge at IREF. Gear with the default tolerance averaged 8.5 Newton iterations a point, and the kit's rppd model at IREF alone accounted for about 40 % of the run time. Fix: reltol = 3e-4 for every run, 3.6 iterations a point and faster overall.
 2. **Second release after a simulator reset.** The wake bench ran two releases with `reset` between them; the second stopped at 7.6 us although the same release ran cleanly on its own. Fix: two macros in one run, released a quarter clock apart.
 3. **Expressions in measures.** `meas ... find v(a)+v(b)` and `$name` inside a node name printed nothing useful. Fix: a `let` vector first, and `{$name}` for substitution.
+4. **Load currents unsettled at 10 us.** The wake bench first judged only the eight bias lines, which settle to 0.007 %. Printed apart, the first integrator's CMFB-controlled loads were 23 % from their final current at slow, 2.3 % at typical and 2.1 % at fast, 3.5 us after RESET is released, with X1's common mode still 8.8 mV off at slow. The review counts the loads as bias currents, so the wake bench now judges them (and the tails) under bias_err_pct, and the row stands in signoff/pending until the common-mode settling is fixed.
+5. **Operating point of the sleeping macro.** At slow every stepping method failed, because the nodes that only leakage defines in sleep float at -40 C. Starting from a supply ramp without an operating point avoided it but measured charging current as sleep current (2.1 uA in the first integrator against 22 nA). Fix: a node shunt in the whole-circuit decks only (1 TOhm, 10 GOhm for the two-macro wake deck).
+6. **`make typ` stopped at the sine run.** `signoff sim` judges every run of mod_dc against the DC-mean rows, which a sine input misses by design, and exits non-zero. Fix: the target ignores that run's verdict, and bitmean.py, which writes the bitstream, fails on a missing or short record.
 
 ## Sequencer
 
 1. **Floating BIAS_ON in the transistor netlist.** The sequencer drew 18 uA static at typical. Yosys made the BIAS_ON port the same net as EN, and the SPICE writer named the net after the later port, so EN reached nothing. Fix: a buffer (`insbuf`) keeps the two ports apart, and the writer now stops when two ports share a net.
 2. **Timestep too small on the clock pin.** The sequencer alone stopped at 6.1 us with Gear integration and default tolerances. The clock pin had only a gate on it behind the 200 Ohm source. Fix: the top netlist carries a 50 fF wire load on CLK, which it has in any case.
 3. **Sleep current over the limit.** The whole macro drew 0.92 uA asleep at fast, 85 C, with 0.74 uA of it in the sequencer's 94 kit cells even with the clock stopped. A kit flip-flop leaks about 20 nA there, against the 0.57 nW that the typical Liberty gives at 25 C. Not fixed yet; the row stands in signoff/pending.
-
-4. **Load currents unsettled at 10 us.** The wake bench first judged only the eight bias lines, which settle to 0.007 %. Printed apart, the first integrator's CMFB-controlled loads were 23 % from their final current at slow, 2.3 % at typical and 2.1 % at fast, 3.5 us after RESET is released, with X1's common mode still 8.8 mV off at slow. The review counts the loads as bias currents, so the wake bench now judges them (and the tails) under bias_err_pct, and the row stands in signoff/pending until the common-mode settling is fixed.
-5. **Operating point of the sleeping macro.** At slow every stepping method failed, because the nodes that only leakage defines in sleep float at -40 C. Starting from a supply ramp without an operating point avoided it but measured charging current as sleep current (2.1 uA in the first integrator against 22 nA). Fix: a node shunt in the whole-circuit decks only (1 TOhm, 10 GOhm for the two-macro wake deck).
 
 ## Comparator
 
