@@ -8,7 +8,10 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON     ?= python3
 CONFIG     := signoff/wisp.toml
 SEQ        := build/seq
-SEQ_PORTS  := clk en clk_comp bias_on fast_load fast_vb hold plate_cm plate_in reset valid
+SEQ_RTL    := rtl/sequencer.sv rtl/seq_always_on.sv rtl/seq_switched.sv
+SEQ_CONTROLS := load_start_done vb_start_done hold_open plate_cm_open plate_in_closed reset_released valid_on valid_off
+PORTS_seq_switched  := clk clear_n $(SEQ_CONTROLS)
+PORTS_seq_always_on := clk en $(SEQ_CONTROLS) clk_comp clk_switched clear_n bias_on fast_load fast_vb hold plate_cm plate_in reset valid
 ICARUS     := iverilog -g2012 -gno-specify
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 B          ?= mod_dc
@@ -21,20 +24,28 @@ all: seq
 # ---------------------------------------------------------------------------
 # Sequencer
 # ---------------------------------------------------------------------------
-seq: $(SEQ)/sequencer.spice
+# Two domains, each synthesised on its own: seq_always_on on VDD and
+# seq_switched on VDDL behind the header in cells/logic_power.spice.
+seq: $(SEQ)/seq_always_on.spice $(SEQ)/seq_switched.spice $(SEQ)/seq_switched_events
 
-$(SEQ)/sequencer.json $(SEQ)/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
+# Event-driven model of the switched netlist for d_cosim (top/seq_events.spice)
+$(SEQ)/seq_switched_events: $(SEQ)/seq_switched.v rtl/timescale.v
+	$(ICARUS) -s seq_switched -o $@ rtl/timescale.v $< $(CELL_MODELS) 2> $(SEQ)/events.err || { cat $(SEQ)/events.err; exit 1; }
+
+.SECONDARY: $(SEQ)/seq_always_on.json $(SEQ)/seq_switched.json
+
+$(SEQ)/%.json $(SEQ)/%.v: rtl/%.sv rtl/synth.tcl
 	@mkdir -p $(SEQ)
-	LIBERTY=$(LIBERTY) OUT=$(SEQ) TMPDIR=/tmp yosys -q -l $(SEQ)/synth.log -c rtl/synth.tcl
+	LIBERTY=$(LIBERTY) OUT=$(SEQ) TOP=$* TMPDIR=/tmp yosys -q -l $(SEQ)/synth_$*.log -c rtl/synth.tcl
 
-$(SEQ)/sequencer.spice: $(SEQ)/sequencer.json rtl/netlist_spice.py
+$(SEQ)/%.spice: $(SEQ)/%.json rtl/netlist_spice.py
 	$(PYTHON) rtl/netlist_spice.py $< --library $(STDCELL)/spice/sg13g2_stdcell.spice \
-	    --top sequencer --ports "$(SEQ_PORTS)" --output $@
+	    --top $* --ports "$(PORTS_$*)" --output $@
 
 # RTL and gate-level runs of the self-checking testbench
-seq_tb: $(SEQ)/sequencer.v
-	@$(ICARUS) -o $(SEQ)/tb_rtl.vvp rtl/sequencer_tb.sv rtl/sequencer.sv $(CELL_MODELS) 2> $(SEQ)/tb_rtl.err || { cat $(SEQ)/tb_rtl.err; exit 1; }
-	@$(ICARUS) -o $(SEQ)/tb_gates.vvp rtl/sequencer_tb.sv $(SEQ)/sequencer.v $(CELL_MODELS) 2> $(SEQ)/tb_gates.err || { cat $(SEQ)/tb_gates.err; exit 1; }
+seq_tb: $(SEQ)/seq_always_on.v $(SEQ)/seq_switched.v
+	@$(ICARUS) -o $(SEQ)/tb_rtl.vvp rtl/sequencer_tb.sv $(SEQ_RTL) $(CELL_MODELS) 2> $(SEQ)/tb_rtl.err || { cat $(SEQ)/tb_rtl.err; exit 1; }
+	@$(ICARUS) -o $(SEQ)/tb_gates.vvp rtl/sequencer_tb.sv rtl/sequencer.sv $(SEQ)/seq_always_on.v $(SEQ)/seq_switched.v $(CELL_MODELS) 2> $(SEQ)/tb_gates.err || { cat $(SEQ)/tb_gates.err; exit 1; }
 	@vvp -n $(SEQ)/tb_rtl.vvp > $(SEQ)/tb_rtl.log && grep -q '^reset_unknowns = ' $(SEQ)/tb_rtl.log
 	@vvp -n $(SEQ)/tb_gates.vvp > $(SEQ)/tb_gates.log && grep -q '^reset_unknowns = ' $(SEQ)/tb_gates.log
 	@grep '^FAIL' $(SEQ)/tb_rtl.log $(SEQ)/tb_gates.log | head -20 || true
@@ -43,24 +54,48 @@ seq_tb: $(SEQ)/sequencer.v
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-# Whole modulator at typical, +200 mV DC and a -6 dBFS 2 kHz sine; bitstreams in build/typ
-# The sine run misses the DC-mean rows by design, so its verdict is ignored;
-# bitmean.py fails on a missing or short record.
-typ: seq
+# Whole modulator at typical, +200 mV DC and a -6 dBFS 2 kHz sine, switched
+# logic event-driven; bitstreams in build/typ. The sine run covers one whole
+# period after VALID and has its own configuration, which CI does not run.
+typ: seq layout
 	@mkdir -p build/typ
 	signoff sim $(CONFIG) mod_dc --corner typ --out build/typ/dc
-	-signoff sim $(CONFIG) mod_dc --corner typ --at sine_amp=0.2 --out build/typ/sine
+	signoff sim benches/mod_sine.toml mod_sine --corner typ --out build/typ/sine
 	$(PYTHON) benches/bitmean.py build/typ/dc/spec/mod_dc/typ/bits.txt --threshold 0.6 \
 	    --count 64 --bits build/typ/bitstream_dc.txt
-	$(PYTHON) benches/bitmean.py build/typ/sine/spec/mod_dc/typ_sine_amp_0.2/bits.txt --threshold 0.6 \
-	    --count 128 --bits build/typ/bitstream_sine.txt
+	$(PYTHON) benches/bitmean.py build/typ/sine/spec/mod_sine/typ/bits.txt --threshold 0.6 \
+	    --count 1000 --bits build/typ/bitstream_sine.txt
+	@echo "bitstreams: build/typ/bitstream_dc.txt (+200 mV DC), build/typ/bitstream_sine.txt (-6 dBFS, 2 kHz)"
 
-bench: seq
+bench: seq layout
 	signoff sim $(CONFIG) $(B) --corner $(C) --out build/bench/$(B)_$(C)
 
-layout model datasheet:
+# Drawn first integrator, build/layout/integ1.gds
+layout:
+	$(PYTHON) layout/integ1.py
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+# ---------------------------------------------------------------------------
+# Corner crossings
+# ---------------------------------------------------------------------------
+# Block benches at the crossings of benches/crossings.toml, outside CI, one
+# run a bench and corner in build/crossings; make -j2 crossings runs two at once.
+CROSSING_BENCHES := cmfb_stab gm1_range gm1_thd gm1_noise droop trim
+CROSSING_CORNERS := ss_hot ff_cold ff_low_hot ss_rc_fast ff_rc_slow
+CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),crossing/$(b)/$(c)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing/%:
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	    --out build/crossings/$(subst /,_,$*) > build/crossings/$(subst /,_,$*).log 2>&1 \
+	    || { tail -5 build/crossings/$(subst /,_,$*).log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -68,7 +103,10 @@ layout model datasheet:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: seq
+# The drawn first integrator first, whose extracted netlist the
+# whole-macro configuration simulates
+signoff: seq layout
+	signoff run signoff/integ1.toml
 	signoff run $(CONFIG)
 
 check: test signoff

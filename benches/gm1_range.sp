@@ -26,11 +26,14 @@ RIV1   IV1   0     10meg
 * ----------------------------------------------------------------------------
 
 * RESET stays on, so DAC1 is parked and its halves cancel.
-VBON   BIAS_ON   0  pwl(0 0 1n {vdd})
-VFL    FAST_LOAD 0  pwl(0 0 1n {vdd} 4u {vdd} 4.001u 0)
-VFV    FAST_VB   0  pwl(0 0 1n {vdd} 4.5u {vdd} 4.501u 0)
-VHOLD  HOLD      0  pwl(0 0 1n {vdd} 5u {vdd} 5.001u 0)
-VPCM   PLATE_CM  0  pwl(0 0 1n {vdd} 5.5u {vdd} 5.501u 0)
+* The controls start in their state just before cycle 0, with the bias on and
+* HOLD and PLATE_CM closed, because that state has an operating point. Asleep,
+* the held gates and plates float and the operating point fails.
+VBON   BIAS_ON   0  {vdd}
+VFL    FAST_LOAD 0  pwl(0 {vdd} 4u {vdd} 4.001u 0)
+VFV    FAST_VB   0  pwl(0 {vdd} 4.5u {vdd} 4.501u 0)
+VHOLD  HOLD      0  pwl(0 {vdd} 5u {vdd} 5.001u 0)
+VPCM   PLATE_CM  0  pwl(0 {vdd} 5.5u {vdd} 5.501u 0)
 VPIN   PLATE_IN  0  pwl(0 0 6u 0 6.001u {vdd})
 VRST   RESET     0  pwl(0 {vdd} 410u {vdd} 410.001u 0)
 VYP    YP        0  0
@@ -64,7 +67,9 @@ VX1N   X1N   0     pwl(0 0.45 420u 0.45 430u 0.325 450u 0.325 460u 0.575 480u 0.
 .control
 set num_threads=1
 save i(vx1p) i(vx1n) v(sig_p) v(sig_n)
-tran 0.25u 500u 0 0.25u
+* Nothing is kept before 6.5 us, one clock after PLATE_IN closes, so that the
+* transfer fit sees no sample from the hold sequence.
+tran 0.25u 500u 6.5u 0.25u
 let iout = i(vx1p) - i(vx1n)
 let vin  = v(sig_p) - v(sig_n)
 wrdata gm1_range.txt vin iout

@@ -27,11 +27,14 @@ RIV1   IV1   0     10meg
 * ---------------------------------------------------------------------------
 
 * RESET stays on, so DAC1 is parked and its halves cancel.
-VBON   BIAS_ON   0  pwl(0 0 1n {vdd})
-VFL    FAST_LOAD 0  pwl(0 0 1n {vdd} 4u {vdd} 4.001u 0)
-VFV    FAST_VB   0  pwl(0 0 1n {vdd} 4.5u {vdd} 4.501u 0)
-VHOLD  HOLD      0  pwl(0 0 1n {vdd} 5u {vdd} 5.001u 0)
-VPCM   PLATE_CM  0  pwl(0 0 1n {vdd} 5.5u {vdd} 5.501u 0)
+* The controls start in their state just before cycle 0, with the bias on and
+* HOLD and PLATE_CM closed, because that state has an operating point. Asleep,
+* the held gates and plates float and the operating point fails.
+VBON   BIAS_ON   0  {vdd}
+VFL    FAST_LOAD 0  pwl(0 {vdd} 4u {vdd} 4.001u 0)
+VFV    FAST_VB   0  pwl(0 {vdd} 4.5u {vdd} 4.501u 0)
+VHOLD  HOLD      0  pwl(0 {vdd} 5u {vdd} 5.001u 0)
+VPCM   PLATE_CM  0  pwl(0 {vdd} 5.5u {vdd} 5.501u 0)
 VPIN   PLATE_IN  0  pwl(0 0 6u 0 6.001u {vdd})
 VRST   RESET     0  {vdd}
 VYP    YP        0  0

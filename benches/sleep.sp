@@ -3,55 +3,31 @@
 * ---------------------------------------------------------------------------
 .include ../top/wisp.spice
 
+* EN stays low for the whole run
 .param vin_dc   = 0.2
 .param sine_amp = 0
 .param sine_hz  = 2k
 .param t_en     = 1
-
-* supply and reference
-Vdd    vdd   0    {vdd}
-Vref   vref  0    {vdd}
-Iref   vref  iref 5u
-Rref   iref  0    10meg
-Cref   iref  0    5p
-
-* inputs through the source impedance
-Vinp   inps  0    dc {0.6 + vin_dc / 2} sin({0.6 + vin_dc / 2} {sine_amp / 2} {sine_hz} {t_en})
-Vinn   inns  0    dc {0.6 - vin_dc / 2} sin({0.6 - vin_dc / 2} {-sine_amp / 2} {sine_hz} {t_en})
-Vcmi   cmis  0    0.6
-Rinp   inps  inp  1k
-Rinn   inns  inn  1k
-Rcmi   cmis  vcmi 1k
-
-* clock and enable with real edges
-Vclk   clks  0    pulse(0 {vdd} 100n 1n 1n 249n 500n)
-Rclk   clks  clk  200
-Ven    ens   0    pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
-Ren    ens   en   200
-
-* trims at code 4
-Rt1    vdd   t1   10k
-Rt0    0     t0   10k
+.include macro_sources.spice
 
 XTOP   vdd 0 inp inn vcmi iref clk en
 +      t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
 +      dout valid wisp
 
-* output loads
-Cdout  dout  0    100f
-Cvalid valid 0    100f
-
-* A 1 TOhm shunt on every node lets the sleep operating point converge; at
-* 1 pA a volt it is far below the leakage of any node, and without it the
-* slow corner's operating point failed after every stepping method.
-.options rshunt=1e12
-
 .control
 set num_threads=1
-save i(vdd) v(valid) v(dout)
+save i(vdd) i(v.xtop.xcore.vpaon) i(v.xtop.xcore.vphdr) v(valid) v(dout)
 tran 1n 12u 0 5n
 meas tran ivdd avg i(vdd) from=2u to=12u
+meas tran ialways avg i(v.xtop.xcore.vpaon) from=2u to=12u
+meas tran iheader avg i(v.xtop.xcore.vphdr) from=2u to=12u
 let iq = -ivdd * 1e6
+let always_on = ialways * 1e6
+let header = iheader * 1e6
+let analog = iq - always_on - header
 echo "iq_ua = $&iq"
+echo "always_on_ua = $&always_on"
+echo "header_ua = $&header"
+echo "analog_ua = $&analog"
 .endc
 .end

@@ -8,6 +8,7 @@ The record is an ngspice wrdata file of two vectors, the differential input
 and the differential output current, both against time. The small-signal
 slope is fitted over |v| <= --small, and the error at +full and -full scale
 is the output's departure from that line, as a share of the line's value.
+Samples before --after are left out, so that the fit sees no start-up.
 """
 
 import argparse
@@ -19,12 +20,16 @@ import numpy as np
 from wrdata import read_columns
 
 
-def read_record(path, until=None):
+def read_record(path, until=None, after=None):
     data = read_columns(path, 4, minimum=8)
+    if after is not None and until is not None and after >= until:
+        raise ValueError(f"window from {after} s to {until} s is empty")
+    if after is not None:
+        data = data[data[:, 0] >= after]
     if until is not None:
         data = data[data[:, 0] <= until]
     if len(data) < 8:
-        raise ValueError(f"{path}: fewer than 8 samples before {until} s")
+        raise ValueError(f"{path}: fewer than 8 samples between {after} s and {until} s")
     return data[:, 1], data[:, 3]
 
 
@@ -51,12 +56,13 @@ def main(argv=None):
     parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when set")
     parser.add_argument("--full", type=float, default=0.4, help="full-scale differential input, V")
     parser.add_argument("--small", type=float, default=0.1, help="small-signal range, V")
+    parser.add_argument("--after", type=float, help="use the record from this time on, s")
     parser.add_argument("--until", type=float, help="use the record up to this time, s")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
     try:
-        vin, iout = read_record(path, args.until)
+        vin, iout = read_record(path, args.until, args.after)
         errors = full_scale_errors(vin, iout, args.full, args.small)
     except (OSError, ValueError) as error:
         print(f"transfer: {error}", file=sys.stderr)

@@ -4,7 +4,9 @@
 .include ../top/wisp.spice
 
 * Two macros in one run, released a quarter clock apart, so that no run
-* depends on a reset of the simulator between releases.
+* depends on a reset of the simulator between releases. Macro a keeps its
+* whole logic as transistors and alone gives the active power; macro b runs
+* its switched logic event-driven, as the other whole-macro benches do.
 .param vin_dc = 0.2
 .param t_ena  = 1u
 .param t_enb  = 1.125u
@@ -54,52 +56,66 @@ Cdoutb   doutb   0       100f
 Cvalidb  validb  0       100f
 Xb       vddb 0 inpb innb vcmib irefb clkb enb
 +        t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
-+        doutb validb wisp
++        doutb validb wisp_events
 
 * A 10 GOhm shunt on every node lets the sleep operating point of two macros
 * converge at the slow corner, where 1 TOhm did not. It draws about 0.1 uA a
 * macro, against about 50 uA running.
 .options rshunt=1e10
 
+* Macro a's transistor logic stopped the release at 3e-4 (timestep too small
+* at IREF, 20 ns after EN at typical).
+.options reltol=1e-4
+
 .control
 set num_threads=1
-save v(vdda) v(valida) v(xa.x1p) v(xa.x1n) v(xa.vcm) i(vdda) i(v.xa.vpit1) i(v.xa.vpit2) i(v.xa.vpid1) i(v.xa.vpid2) i(v.xa.vpic1) i(v.xa.vpic2) i(v.xa.vpiv1) i(v.xa.vpiv2) v(vddb) v(validb)
-+ v(xb.x1p) v(xb.x1n) v(xb.vcm) i(vddb) i(v.xb.vpit1) i(v.xb.vpit2) i(v.xb.vpid1) i(v.xb.vpid2) i(v.xb.vpic1) i(v.xb.vpic2) i(v.xb.vpiv1) i(v.xb.vpiv2)
-+ @n.xa.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xa.xint1.xmlfn.nsg13_lv_nmos[ids]
-+ @n.xa.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xa.xint1.xmlcn.nsg13_lv_nmos[ids]
-+ @n.xb.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xb.xint1.xmlfn.nsg13_lv_nmos[ids]
-+ @n.xb.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xb.xint1.xmlcn.nsg13_lv_nmos[ids]
-+ @n.xa.xint1.xmtp.nsg13_lv_pmos[ids] @n.xa.xint1.xmtn.nsg13_lv_pmos[ids]
-+ @n.xb.xint1.xmtp.nsg13_lv_pmos[ids] @n.xb.xint1.xmtn.nsg13_lv_pmos[ids]
+save v(vdda) v(xa.vddl) v(valida) v(xa.xcore.x1p) v(xa.xcore.x1n) v(xa.xcore.vcm) v(xa.xcore.xint1.vctrl) v(xa.xcore.hold) i(vdda) v(xa.xcore.xint1.gate_p) v(xa.xcore.xint1.gate_n) v(xa.xcore.xint1.vb1)
++ i(v.xa.xcore.vpit1) i(v.xa.xcore.vpit2) i(v.xa.xcore.vpid1) i(v.xa.xcore.vpid2) i(v.xa.xcore.vpic1) i(v.xa.xcore.vpic2) i(v.xa.xcore.vpiv1) i(v.xa.xcore.vpiv2)
++ v(vddb) v(validb) v(xb.xcore.x1p) v(xb.xcore.x1n) v(xb.xcore.vcm) v(xb.xcore.hold) i(vddb) v(xb.xcore.xint1.gate_p) v(xb.xcore.xint1.gate_n) v(xb.xcore.xint1.vb1)
++ i(v.xb.xcore.vpit1) i(v.xb.xcore.vpit2) i(v.xb.xcore.vpid1) i(v.xb.xcore.vpid2) i(v.xb.xcore.vpic1) i(v.xb.xcore.vpic2) i(v.xb.xcore.vpiv1) i(v.xb.xcore.vpiv2)
++ @n.xa.xcore.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xa.xcore.xint1.xmlfn.nsg13_lv_nmos[ids]
++ @n.xa.xcore.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xa.xcore.xint1.xmlcn.nsg13_lv_nmos[ids]
++ @n.xb.xcore.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xb.xcore.xint1.xmlfn.nsg13_lv_nmos[ids]
++ @n.xb.xcore.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xb.xcore.xint1.xmlcn.nsg13_lv_nmos[ids]
++ @n.xa.xcore.xint1.xmtp.nsg13_lv_pmos[ids] @n.xa.xcore.xint1.xmtn.nsg13_lv_pmos[ids]
++ @n.xb.xcore.xint1.xmtp.nsg13_lv_pmos[ids] @n.xb.xcore.xint1.xmtn.nsg13_lv_pmos[ids]
 tran 1n 42u 0 5n
 
 let t10a = t_ena + 10u
 let t10b = t_enb + 10u
 
 foreach name a b
-  unlet cm10 vcm tvalid ivdd vsupply
+  unlet cm10 vcm vb1 gate8 thold tvalid ivdd vsupply
   let t10 = t10{$name}
 
   * final values 60 cycles later, at the same clock phase
   let t40 = t10 + 30u
 
-  let x1sum = v(x{$name}.x1p) + v(x{$name}.x1n)
+  let x1sum = v(x{$name}.xcore.x1p) + v(x{$name}.xcore.x1n)
   meas tran cm10 find x1sum at=$&t10
-  meas tran vcm  find v(x{$name}.vcm) at=$&t40
+  meas tran vcm  find v(x{$name}.xcore.vcm) at=$&t40
   let cm_err = abs(cm10 / 2 - vcm) * 1e3
   echo "cm_err_mv = $&cm_err"
 
+  * held gates against the final VB1 as HOLD opens
+  let gate_cm = (v(x{$name}.xcore.xint1.gate_p) + v(x{$name}.xcore.xint1.gate_n)) / 2
+  meas tran thold when v(x{$name}.xcore.hold)=0.5 fall=1
+  meas tran gate8 find gate_cm at=$&thold
+  meas tran vb1   find v(x{$name}.xcore.xint1.vb1) at=$&t40
+  let hold_err = (gate8 - vb1) * 1e3
+  echo "hold_err_mv = $&hold_err"
+
   foreach line vpit1 vpit2 vpid1 vpid2 vpic1 vpic2 vpiv1 vpiv2
     unlet early final
-    meas tran early find i(v.x{$name}.$line) at=$&t10
-    meas tran final find i(v.x{$name}.$line) at=$&t40
+    meas tran early find i(v.x{$name}.xcore.$line) at=$&t10
+    meas tran final find i(v.x{$name}.xcore.$line) at=$&t40
     let error = abs(early / final - 1) * 100
     echo "bias_err_pct = $&error"
   end
 
   * first-integrator tails and loads, both sides together
   unlet early final
-  let both = @n.x{$name}.xint1.xmtp.nsg13_lv_pmos[ids] + @n.x{$name}.xint1.xmtn.nsg13_lv_pmos[ids]
+  let both = @n.x{$name}.xcore.xint1.xmtp.nsg13_lv_pmos[ids] + @n.x{$name}.xcore.xint1.xmtn.nsg13_lv_pmos[ids]
   meas tran early find both at=$&t10
   meas tran final find both at=$&t40
   let error = abs(early / final - 1) * 100
@@ -108,20 +124,48 @@ foreach name a b
 
   foreach load xmlf xmlc
     unlet early final
-    let both = @n.x{$name}.xint1.{$load}p.nsg13_lv_nmos[ids] + @n.x{$name}.xint1.{$load}n.nsg13_lv_nmos[ids]
+    let both = @n.x{$name}.xcore.xint1.{$load}p.nsg13_lv_nmos[ids] + @n.x{$name}.xcore.xint1.{$load}n.nsg13_lv_nmos[ids]
     meas tran early find both at=$&t10
     meas tran final find both at=$&t40
     let error = abs(early / final - 1) * 100
     echo "integ1 $load loads"
     echo "bias_err_pct = $&error"
   end
-
-  meas tran tvalid when v(valid{$name})=0.6 rise=1
-  let t32 = tvalid + 16u
-  meas tran ivdd    avg i(vdd{$name}) from=$&tvalid to=$&t32
-  meas tran vsupply avg v(vdd{$name}) from=$&tvalid to=$&t32
-  let power = -ivdd * vsupply * 1e6
-  echo "active_uw = $&power"
 end
+
+* active power, macro a alone, whose logic is all transistors
+meas tran tvalid when v(valida)=0.6 rise=1
+let t32 = tvalid + 16u
+meas tran ivdd    avg i(vdda) from=$&tvalid to=$&t32
+meas tran vsupply avg v(vdda) from=$&tvalid to=$&t32
+let power = -ivdd * vsupply * 1e6
+echo "active_uw = $&power"
+
+* switched rail of macro a, ramp after EN and droop once it is up
+meas tran supply_at_en find v(vdda) at=$&t_ena
+let rail_high = 0.9 * supply_at_en
+meas tran tramp when v(xa.vddl)=$&rail_high rise=1
+let ramp_ns = (tramp - t_ena) * 1e9
+echo "vddl_ramp_ns = $&ramp_ns"
+let rail_drop = v(vdda) - v(xa.vddl)
+let t_up = tramp + 1u
+meas tran drop_max max rail_drop from=$&t_up to=41u
+let droop_mv = drop_max * 1e3
+echo "vddl_droop_mv = $&droop_mv"
+
+* macro b for comparison
+unlet tvalid ivdd vsupply
+meas tran tvalid when v(validb)=0.6 rise=1
+let t32 = tvalid + 16u
+meas tran ivdd    avg i(vddb) from=$&tvalid to=$&t32
+meas tran vsupply avg v(vddb) from=$&tvalid to=$&t32
+let power = -ivdd * vsupply * 1e6
+echo "active_events_uw = $&power"
+
+* waveforms of macro a for the datasheet
+let x1_cm   = (v(xa.xcore.x1p) + v(xa.xcore.x1n)) / 2
+let fixed   = @n.xa.xcore.xint1.xmlfp.nsg13_lv_nmos[ids] + @n.xa.xcore.xint1.xmlfn.nsg13_lv_nmos[ids]
+let control = @n.xa.xcore.xint1.xmlcp.nsg13_lv_nmos[ids] + @n.xa.xcore.xint1.xmlcn.nsg13_lv_nmos[ids]
+wrdata wake.txt x1_cm v(xa.xcore.vcm) fixed control v(xa.xcore.xint1.vctrl)
 .endc
 .end

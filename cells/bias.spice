@@ -77,26 +77,30 @@ XMIT2_LEG4TRIM   it2_leg4_cascode   TRIM_GM2_2   it2_leg4_trim     VSS  sg13_lv_
 XMIT2_LEG4SW     it2_leg4_trim      BIAS_ON      it2_leg4_drain    VSS  sg13_lv_nmos w=0.5u    l=0.13u  ng=1
 XMIT2_LEG4MIR    it2_leg4_drain     NGATE        VSS               VSS  sg13_lv_nmos w=2.5u    l=8u     ng=10
 
-* ID1, 4 uA, unit of 4 fingers
-XMID1CAS         ID1                IREF         id1_cascode       VSS  sg13_lv_nmos w=48u     l=2u     ng=48          ; 48 fingers, 12 units
-XMID1SW          id1_cascode        BIAS_ON      id1_drain         VSS  sg13_lv_nmos w=2.4u    l=0.13u  ng=1           ; 0.05u per finger, 1 to 2 mV
-XMID1MIR1        id1_drain          NGATE        id1_stack1        VSS  sg13_lv_nmos w=24u     l=8u     ng=96          ; 2x2 stack, 4x area, sets the DAC1 flicker
-XMID1MIR2        id1_stack1         NGATE        VSS               VSS  sg13_lv_nmos w=24u     l=8u     ng=96
-XMID1_LEG1CAS    ID1                IREF         id1_leg1_cascode  VSS  sg13_lv_nmos w=4u      l=2u     ng=4           ; 1 unit
+* ID1, 4.09 uA, unit of 4.125 fingers
+* ID1 is 65.5 fingers rather than 64, which centres the typical bitstream
+* mean at +200 mV. Legs of half fingers cannot make the 4.125-finger unit
+* exactly, so leg 1 is 3 % short and leg 2 is 3 % long, which leaves every
+* code within 0.43 % of (12 + code) / 16.
+XMID1CAS         ID1                IREF         id1_cascode       VSS  sg13_lv_nmos w=49u     l=2u     ng=49          ; 49 fingers, 11.9 units
+XMID1SW          id1_cascode        BIAS_ON      id1_drain         VSS  sg13_lv_nmos w=2.45u   l=0.13u  ng=1           ; 0.05u per finger, 1 to 2 mV
+XMID1MIR1        id1_drain          NGATE        id1_stack1        VSS  sg13_lv_nmos w=24.5u   l=8u     ng=98          ; 2x2 stack, 4x area, sets the DAC1 flicker
+XMID1MIR2        id1_stack1         NGATE        VSS               VSS  sg13_lv_nmos w=24.5u   l=8u     ng=98
+XMID1_LEG1CAS    ID1                IREF         id1_leg1_cascode  VSS  sg13_lv_nmos w=4u      l=2u     ng=4           ; 0.97 unit, 4 fingers
 XMID1_LEG1TRIM   id1_leg1_cascode   TRIM_DAC1_0  id1_leg1_trim     VSS  sg13_lv_nmos w=1u      l=0.13u  ng=1
 XMID1_LEG1SW     id1_leg1_trim      BIAS_ON      id1_leg1_drain    VSS  sg13_lv_nmos w=0.2u    l=0.13u  ng=1
 XMID1_LEG1MIR1   id1_leg1_drain     NGATE        id1_leg1_stack1   VSS  sg13_lv_nmos w=2u      l=8u     ng=8
 XMID1_LEG1MIR2   id1_leg1_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=2u      l=8u     ng=8
-XMID1_LEG2CAS    ID1                IREF         id1_leg2_cascode  VSS  sg13_lv_nmos w=8u      l=2u     ng=8           ; 2 units
-XMID1_LEG2TRIM   id1_leg2_cascode   TRIM_DAC1_1  id1_leg2_trim     VSS  sg13_lv_nmos w=2u      l=0.13u  ng=1
-XMID1_LEG2SW     id1_leg2_trim      BIAS_ON      id1_leg2_drain    VSS  sg13_lv_nmos w=0.4u    l=0.13u  ng=1
-XMID1_LEG2MIR1   id1_leg2_drain     NGATE        id1_leg2_stack1   VSS  sg13_lv_nmos w=4u      l=8u     ng=16
-XMID1_LEG2MIR2   id1_leg2_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=4u      l=8u     ng=16
-XMID1_LEG4CAS    ID1                IREF         id1_leg4_cascode  VSS  sg13_lv_nmos w=16u     l=2u     ng=16          ; 4 units
-XMID1_LEG4TRIM   id1_leg4_cascode   TRIM_DAC1_2  id1_leg4_trim     VSS  sg13_lv_nmos w=4u      l=0.13u  ng=1
-XMID1_LEG4SW     id1_leg4_trim      BIAS_ON      id1_leg4_drain    VSS  sg13_lv_nmos w=0.8u    l=0.13u  ng=1
-XMID1_LEG4MIR1   id1_leg4_drain     NGATE        id1_leg4_stack1   VSS  sg13_lv_nmos w=8u      l=8u     ng=32
-XMID1_LEG4MIR2   id1_leg4_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=8u      l=8u     ng=32
+XMID1_LEG2CAS    ID1                IREF         id1_leg2_cascode  VSS  sg13_lv_nmos w=8.5u    l=2u     ng=8           ; 2.06 units, 8.5 fingers
+XMID1_LEG2TRIM   id1_leg2_cascode   TRIM_DAC1_1  id1_leg2_trim     VSS  sg13_lv_nmos w=2.125u  l=0.13u  ng=1
+XMID1_LEG2SW     id1_leg2_trim      BIAS_ON      id1_leg2_drain    VSS  sg13_lv_nmos w=0.425u  l=0.13u  ng=1
+XMID1_LEG2MIR1   id1_leg2_drain     NGATE        id1_leg2_stack1   VSS  sg13_lv_nmos w=4.25u   l=8u     ng=17
+XMID1_LEG2MIR2   id1_leg2_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=4.25u   l=8u     ng=17
+XMID1_LEG4CAS    ID1                IREF         id1_leg4_cascode  VSS  sg13_lv_nmos w=16.5u   l=2u     ng=16          ; 4 units, 16.5 fingers
+XMID1_LEG4TRIM   id1_leg4_cascode   TRIM_DAC1_2  id1_leg4_trim     VSS  sg13_lv_nmos w=4.125u  l=0.13u  ng=1
+XMID1_LEG4SW     id1_leg4_trim      BIAS_ON      id1_leg4_drain    VSS  sg13_lv_nmos w=0.825u  l=0.13u  ng=1
+XMID1_LEG4MIR1   id1_leg4_drain     NGATE        id1_leg4_stack1   VSS  sg13_lv_nmos w=8.25u   l=8u     ng=33
+XMID1_LEG4MIR2   id1_leg4_stack1    NGATE        VSS               VSS  sg13_lv_nmos w=8.25u   l=8u     ng=33
 
 * ID2, 1 uA, unit of 1 finger
 XMID2CAS         ID2                IREF         id2_cascode       VSS  sg13_lv_nmos w=12u     l=2u     ng=12          ; 12 fingers, 12 units

@@ -24,6 +24,8 @@ XMI3N  PLATE_INB  PLATE_IN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 * fast-start control
 XMI4P  FAST_VBB   FAST_VB    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
 XMI4N  FAST_VBB   FAST_VB    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMI5P  FAST_LOADB FAST_LOAD  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI5N  FAST_LOADB FAST_LOAD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * DAC steering, NOR(YP, RESET) and NOR(YN, RESET)
 * A low output turns its pMOS steering switch on, so RESET parks both sides on.
@@ -58,10 +60,40 @@ XMINNP PLATE_N    PLATE_INB  INN  VDD  sg13_lv_pmos w=20u l=1u
 * Shot noise of the pair's gate tunnelling current on the held node sets the
 * noise at fast and 85 C, so the node is 20 pF rather than 10 pF. The larger
 * node also slows the droop.
-XCINP  PLATE_P    GATE_P     cap_cmim w=81.6u l=81.6u
-XCINN  PLATE_N    GATE_N     cap_cmim w=81.6u l=81.6u
-XCGP   GATE_P     VSS        cap_cmim w=81.07u l=81.07u
-XCGN   GATE_N     VSS        cap_cmim w=81.07u l=81.07u
+* Cin and Cg are eight equal units each, 1.242 pF a unit and 9.935 pF a cap.
+* Cin is 0.65 % low and Cg 0.65 % high, which lowers alpha by 0.65 %.
+XCINP1 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP2 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP3 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP4 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP5 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP6 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP7 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINP8 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
+XCINN1 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN2 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN3 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN4 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN5 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN6 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN7 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCINN8 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
+XCGP1  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP2  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP3  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP4  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP5  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP6  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP7  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGP8  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
+XCGN1  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN2  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN3  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN4  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN5  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN6  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN7  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+XCGN8  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
 
 * hold switches, W/L 1 for 5 kOhm at slow (0.1 us on the 20 pF node)
 * Opened with the gate at VSS, the channel sits at VB1 and the switch leaks at
@@ -115,23 +147,34 @@ XMLFN  LOAD_N     VLOAD      VSS  VSS  sg13_lv_nmos w=40u l=40u ng=5
 XMLCP  LOAD_P     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
 XMLCN  LOAD_N     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
 
-* fixed-load reference, 1.02 uA from IT1
+* fixed-load reference, 3 x 1.02 uA from IT1
 * The fixed loads take slightly less than the tails, leaving the controlled
-* loads near their centre. Fingers of equal width keep the 5:1 ratio. The
+* loads near their centre. Fingers of equal width keep the 5:3 ratio. The
 * loads sit close to saturation and lose about 2 % of that ratio, so the
-* reference is set 2 % above a fifth of the tail current.
-XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=18.8u l=20u
-XMLD   VLOAD      VLOAD      VSS  VSS  sg13_lv_nmos w=8u l=40u
+* reference is set 2 % above three fifths of the tail current. Three fingers
+* rather than one settle the load gate node three times faster once the fast
+* start ends. With one, the fixed loads were still 1 % low 10 us after
+* release at slow.
+XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=56.4u l=20u ng=3
+XMLD   VLOAD      VLOAD      VSS  VSS  sg13_lv_nmos w=24u l=40u ng=3
 XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * load fast start, 10 uA into a diode of the same density
-* The leg mirrors IV1 because the IT1 node is slow, carrying 48 pF of tail
-* gates. Short L keeps its gate small, so that switching it off does not kick
-* IV1 and the VB1 replica just before HOLD opens.
-XMFL0  FAST_L1    IV1        VDD  VDD  sg13_lv_pmos w=10u l=2.5u
-XMFL1  FAST_L1    FAST_LOAD  FAST_L2 VSS sg13_lv_nmos w=2u l=0.13u
+* The leg is a ten-finger copy of the VREF_N reference turned over by a pMOS
+* mirror, so its current is an exact finger ratio of IV1 at every corner,
+* which a short-L copy straight off IV1 is not. VREF_N is a small, fast node,
+* so the kick when the leg opens is gone long before HOLD opens. A copy of
+* the IV1 diode's own size loaded IV1 so much that VB1 was 190 mV off when
+* HOLD opened at slow.
+XMFLN  FAST_L0    VREF_N     FAST_LS VSS sg13_lv_nmos w=20u l=4u ng=10
+XMFLS  FAST_LS    FAST_LOAD  VSS  VSS  sg13_lv_nmos w=2u l=0.13u
+XMFLD  FAST_L0    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
+XMFL0  FAST_L1    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
+* Both switches pass about 0.45 V, so they are long-L devices, whose lower
+* threshold keeps them on at slow.
+XMFL1  FAST_L1    FAST_LOAD  FAST_L2 VSS sg13_lv_nmos w=4u l=1u
 XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
-XMFL3  FAST_L2    FAST_LOAD  VLOAD VSS sg13_lv_nmos w=4u l=0.13u
+XMFL3  FAST_L2    FAST_LOAD  VLOAD VSS sg13_lv_nmos w=4u l=1u
 
 * cascode bias, 1 uA from IC1, load replica plus 0.11 V across the resistor
 * The loads get only 0.22 V, so that the cascodes stay saturated with X1 down
@@ -163,6 +206,31 @@ XMSB2  VCTRL      VCM        CM_SB CM_SB sg13_lv_pmos w=20u l=2u ng=2
 * controlled-load diode, half a controlled load
 XMCD   VCTRL      VCTRL      VSS  VSS  sg13_lv_nmos w=4u l=20u
 XMCDD  VCTRL      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Common-mode preset
+* ---------------------------------------------------------------------------
+
+* X1 starts at 0 V after sleep, and the tails' excess over the fixed loads
+* alone took 10 us to lift 2 x 23 pF to VCM at slow. A follower of VCM drives
+* both outputs until the load fast start ends, so CMFB1 takes over at its
+* balance point.
+
+* tail, about 16 uA from IV1, switched at its source to keep the kick off IV1
+XMPT0  PRE_S1     FAST_LOADB VDD  VDD  sg13_lv_pmos w=4u l=0.13u
+XMPT1  PRE_TAIL   IV1        PRE_S1 VDD sg13_lv_pmos w=16u l=2.5u ng=2
+
+* pair, wide for weak inversion, so the tail keeps 0.1 V at slow
+XMPI1  PRE_D1     VCM        PRE_TAIL PRE_TAIL sg13_lv_pmos w=40u l=1u ng=4
+XMPI2  PRE_OUT    PRE_OUT    PRE_TAIL PRE_TAIL sg13_lv_pmos w=40u l=1u ng=4
+
+* mirror
+XMPM1  PRE_D1     PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2
+XMPM2  PRE_OUT    PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2
+
+* output switches, long L for a low threshold at 0.45 V, open from cycle 6
+XMPSP  X1P        FAST_LOAD  PRE_OUT VSS sg13_lv_nmos w=4u l=1u
+XMPSN  X1N        FAST_LOAD  PRE_OUT VSS sg13_lv_nmos w=4u l=1u
 
 * ---------------------------------------------------------------------------
 * VB1 replica
@@ -198,8 +266,15 @@ XMFV3  VB1        FAST_VB    FAST_V3 VSS sg13_lv_nmos w=1u l=0.13u
 * ---------------------------------------------------------------------------
 
 * C1 23 pF per side, V_unit1 80 mV with ID1 4 uA and 2 pF of integ2 input
-XC1P   X1P        VSS        cap_cmim w=123.8u l=123.8u
-XC1N   X1N        VSS        cap_cmim w=123.8u l=123.8u
+* four equal units of 5.753 pF a side
+XC1P1  X1P        VSS        cap_cmim w=61.875u l=61.875u
+XC1P2  X1P        VSS        cap_cmim w=61.875u l=61.875u
+XC1P3  X1P        VSS        cap_cmim w=61.875u l=61.875u
+XC1P4  X1P        VSS        cap_cmim w=61.875u l=61.875u
+XC1N1  X1N        VSS        cap_cmim w=61.875u l=61.875u
+XC1N2  X1N        VSS        cap_cmim w=61.875u l=61.875u
+XC1N3  X1N        VSS        cap_cmim w=61.875u l=61.875u
+XC1N4  X1N        VSS        cap_cmim w=61.875u l=61.875u
 
 * reset switch
 XMRST  X1P        RESET      X1N  VSS  sg13_lv_nmos w=2u l=1u
@@ -228,18 +303,5 @@ XMDC1  DAC_OUT    VCASP      DAC_M1 VDD sg13_lv_pmos w=20u l=2u ng=2
 * Both switches conduct while RESET is applied, splitting ID1 equally.
 XMSP   X1P        STEER_P    DAC_OUT VDD sg13_lv_pmos w=4u l=0.5u
 XMSN   X1N        STEER_N    DAC_OUT VDD sg13_lv_pmos w=4u l=0.5u
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-* wire load estimate
-CWX1P  X1P        VSS        60f
-CWX1N  X1N        VSS        60f
-CWGP   GATE_P     VSS        20f
-CWGN   GATE_N     VSS        20f
-CWSP   SRC_P      VSS        20f
-CWSN   SRC_N      VSS        20f
-CWVB   VB1        VSS        50f
 
 .ends integ1

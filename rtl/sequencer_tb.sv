@@ -93,6 +93,91 @@ module sequencer_tb;
       failures++;
       $display("FAIL %s t=%0t: PLATE_IN closed while HOLD=%b PLATE_CM=%b", where, $time, hold, plate_cm);
     end
+    check_domains(where);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Domain checks
+  // ---------------------------------------------------------------------------
+  // clear_n is the second synchroniser stage: high from the second gated edge
+  // after release. While it is low every control sits at its sleep value and
+  // every switched flop is cleared, unless the test has forced the switched
+  // outputs to emulate a collapsed VDDL.
+  bit collapsed = 0;
+
+  function automatic logic [8:0] sleep_values();
+    return {en, en, en, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
+  endfunction
+
+  function automatic logic [7:0] switched_outputs();
+    return {dut.load_start_done, dut.vb_start_done, dut.hold_open, dut.plate_cm_open,
+            dut.plate_in_closed, dut.reset_released, dut.valid_on, dut.valid_off};
+  endfunction
+
+  task automatic check_domains(input string where);
+    if (dut.clear_n !== (en && edges >= 2)) begin
+      failures++;
+      $display("FAIL %s t=%0t: clear_n=%b after %0d gated edges", where, $time, dut.clear_n, edges);
+    end
+    if (dut.clear_n !== 1'b1) begin
+      if (observed() !== sleep_values()) begin
+        failures++;
+        $display("FAIL isolation %s t=%0t: got %b want %b with clear_n=%b", where, $time,
+                 observed(), sleep_values(), dut.clear_n);
+      end
+      if (!collapsed && switched_outputs() !== 8'b0) begin
+        failures++;
+        $display("FAIL clear %s t=%0t: switched flops %b with clear_n=%b", where, $time,
+                 switched_outputs(), dut.clear_n);
+      end
+    end
+  endtask
+
+  // The switched clock must never rise within a quarter period of the clear's
+  // release, which is the recovery and removal race that the second gate removes.
+  realtime clear_released = -1.0e9;
+
+  always @(posedge dut.clear_n) clear_released = $realtime;
+
+  always @(posedge dut.switched.clk) begin
+    if (dut.clear_n !== 1'b1 || $realtime - clear_released < PERIOD / 4) begin
+      failures++;
+      $display("FAIL switched clock t=%0t: edge %0.1f ns after clear released, clear_n=%b",
+               $time, $realtime - clear_released, dut.clear_n);
+    end
+  end
+
+  always @(negedge dut.clear_n) begin
+    #1;
+    if (dut.clear_n === 1'b0 && !collapsed && switched_outputs() !== 8'b0) begin
+      failures++;
+      $display("FAIL clear t=%0t: switched flops %b not cleared", $time, switched_outputs());
+    end
+  end
+
+  // A collapsed VDDL leaves the switched outputs anywhere
+  task automatic collapse();
+    collapsed = 1;
+    force dut.load_start_done = 1'bx;
+    force dut.vb_start_done   = 1'bx;
+    force dut.hold_open       = 1'bx;
+    force dut.plate_cm_open   = 1'b1;
+    force dut.plate_in_closed = 1'b1;
+    force dut.reset_released  = 1'bx;
+    force dut.valid_on        = 1'b1;
+    force dut.valid_off       = 1'b0;
+  endtask
+
+  task automatic restore();
+    release dut.load_start_done;
+    release dut.vb_start_done;
+    release dut.hold_open;
+    release dut.plate_cm_open;
+    release dut.plate_in_closed;
+    release dut.reset_released;
+    release dut.valid_on;
+    release dut.valid_off;
+    collapsed = 0;
   endtask
 
   // Mid-cycle samples, 7 ns after the falling edge, so that they never fall
@@ -146,16 +231,19 @@ module sequencer_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  real phases[5] = '{0.0, 50.0, 249.0, 250.0, 400.0};
+  real phases[6] = '{0.0, 50.0, 249.0, 250.0, 400.0, 499.5};
+  realtime hold_opened = 0.0, valid_dropped = 0.0;
 
   initial begin
-    // EN falls from unknown at start, which is the power-on reset
+    // Flops start unknown and EN falls from unknown at once, which is the
+    // power-on reset
     en = 1'b0;
     reset_test("at start");
     cycles(3);
     reset_test("asleep");
 
-    // Release at several clock phases, one exactly on the rising edge
+    // Release at several clock phases, one exactly on the rising edge and
+    // one 0.5 ns before it
     foreach (phases[i]) begin
       release_at(phases[i]);
       cycles(60);
@@ -184,12 +272,34 @@ module sequencer_tb;
     sleep();
     cycles(2);
 
-    // A long reading: VALID drops 1 ms after HOLD opens
+    // Switched outputs garbled while asleep and until clear_n rises
+    collapse();
+    cycles(3);
+    release_at(200.0);
+    @(posedge dut.clear_n);
+    #1 restore();
+    cycles(60);
+    sleep();
+    cycles(3);
+
+    // A long reading: VALID drops 2000 cycles after HOLD opens
     release_at(120.0);
-    cycles(2100);
+    fork
+      begin
+        @(negedge hold) hold_opened = $realtime;
+        @(negedge valid) valid_dropped = $realtime;
+      end
+      cycles(2100);
+    join_any
+    disable fork;
+    if (valid_dropped - hold_opened != 2000 * PERIOD) begin
+      failures++;
+      $display("FAIL VALID dropped %0.1f ns after HOLD opened", valid_dropped - hold_opened);
+    end
+    cycles(100);
     if (valid !== 1'b0) begin
       failures++;
-      $display("FAIL VALID still high after 1 ms");
+      $display("FAIL VALID high again after its window");
     end
     sleep();
     cycles(4);

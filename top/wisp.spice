@@ -1,17 +1,28 @@
 * ---------------------------------------------------------------------------
 * wisp.spice  Top netlist of the modulator macro
 * ---------------------------------------------------------------------------
-* The sequencer's gate-level netlist is built by `make seq` from rtl/.
+* The sequencer's gate-level netlists are built by `make seq` from rtl/.
+* wisp keeps the switched logic as transistors, wisp_events runs it
+* event-driven; both share wisp_core.
 
-.include ../build/seq/sequencer.spice
+.include ../build/seq/seq_always_on.spice
+.include ../build/seq/seq_switched.spice
+.include seq_events.spice
 
-.subckt wisp VDD VSS INP INN VCMI IREF CLK EN
+.subckt wisp_core VDD VSS INP INN VCMI IREF CLK EN
 + TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
 + TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
 + DOUT VALID
++ VDDL CLK_SWITCHED CLEAR_N LOAD_START_DONE VB_START_DONE HOLD_OPEN PLATE_CM_OPEN
++ PLATE_IN_CLOSED RESET_RELEASED VALID_ON VALID_OFF
+
+* sequencer, always-on on VDD, header to VDDL
+XAON   VDD_AON VSS CLK EN LOAD_START_DONE VB_START_DONE HOLD_OPEN PLATE_CM_OPEN PLATE_IN_CLOSED
++      RESET_RELEASED VALID_ON VALID_OFF CLKC CLK_SWITCHED CLEAR_N BIAS_ON FAST_LOAD FAST_VB
++      HOLD PLATE_CM PLATE_IN RESET VALID seq_always_on
+XPWR   VDD_HDR VSS EN VDDL logic_power
 
 * blocks
-XSEQ   VDD VSS CLK EN CLKC BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET VALID sequencer
 
 XBIAS  VDD VSS IREF BIAS_ON TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
 +      TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
@@ -36,6 +47,12 @@ VPIC1  IC1 IC1_B 0
 VPIC2  IC2 IC2_B 0
 VPIV1  IV1 IV1_B 0
 VPIV2  IV2 IV2_B 0
+
+* logic supply probes
+* The sleep bench reads the always-on logic and the header apart from the
+* analog blocks through these 0 V sources.
+VPAON  VDD VDD_AON 0
+VPHDR  VDD VDD_HDR 0
 
 * wire load estimates, top-level routing
 CwCLK   CLK       VSS 50f
@@ -66,4 +83,36 @@ CwIC2   IC2       VSS 10f
 CwIV1   IV1       VSS 10f
 CwIV2   IV2       VSS 10f
 
+.ends wisp_core
+
+* ---------------------------------------------------------------------------
+* Macro, switched logic as transistors
+* ---------------------------------------------------------------------------
+.subckt wisp VDD VSS INP INN VCMI IREF CLK EN
++ TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
++ TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
++ DOUT VALID
+XCORE  VDD VSS INP INN VCMI IREF CLK EN
++      TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
++      TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
++      DOUT VALID VDDL CLK_SWITCHED CLEAR_N LOAD_START_DONE VB_START_DONE HOLD_OPEN
++      PLATE_CM_OPEN PLATE_IN_CLOSED RESET_RELEASED VALID_ON VALID_OFF wisp_core
+XSW    VDDL VSS CLK_SWITCHED CLEAR_N LOAD_START_DONE VB_START_DONE HOLD_OPEN PLATE_CM_OPEN
++      PLATE_IN_CLOSED RESET_RELEASED VALID_ON VALID_OFF seq_switched
 .ends wisp
+
+* ---------------------------------------------------------------------------
+* Macro, switched logic event-driven
+* ---------------------------------------------------------------------------
+.subckt wisp_events VDD VSS INP INN VCMI IREF CLK EN
++ TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
++ TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
++ DOUT VALID
+XCORE  VDD VSS INP INN VCMI IREF CLK EN
++      TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2_1 TRIM_GM2_0
++      TRIM_DAC1_2 TRIM_DAC1_1 TRIM_DAC1_0 TRIM_DAC2_2 TRIM_DAC2_1 TRIM_DAC2_0
++      DOUT VALID VDDL CLK_SWITCHED CLEAR_N LOAD_START_DONE VB_START_DONE HOLD_OPEN
++      PLATE_CM_OPEN PLATE_IN_CLOSED RESET_RELEASED VALID_ON VALID_OFF wisp_core
+XSW    VDDL VSS CLK_SWITCHED CLEAR_N LOAD_START_DONE VB_START_DONE HOLD_OPEN PLATE_CM_OPEN
++      PLATE_IN_CLOSED RESET_RELEASED VALID_ON VALID_OFF seq_switched_events
+.ends wisp_events

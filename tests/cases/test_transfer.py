@@ -76,3 +76,59 @@ def test_until_drops_the_tail(tmp_path, capsys):
     assert transfer.main([str(record), "--until", str(time[-1])]) == 0
     values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()]
     assert values == pytest.approx([1.926, 1.926], abs=0.02)
+
+
+def write_with_start(path, step):
+    # 6 us of start-up at zero input, then the triangle; step is the start-up current
+    time, vin = triangle()
+    start = np.linspace(0, 6e-6, 400)
+    start_current = np.where(start < 1e-6, step, 0.0)
+    rows = np.column_stack([np.r_[start, time + 6e-6], np.r_[np.zeros(400), vin],
+                            np.r_[start, time + 6e-6], np.r_[start_current, cubic(vin, k3=-0.125)]])
+    np.savetxt(path, rows)
+
+
+def test_after_excludes_a_start_up_step(tmp_path, capsys):
+    record = tmp_path / "range.txt"
+    write_with_start(record, 20e-6)
+
+    assert transfer.main([str(record)]) == 0
+    polluted = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert min(polluted) > 5
+
+    assert transfer.main([str(record), "--after", "6e-6"]) == 0
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert values == pytest.approx([1.926, 1.926], abs=0.02)
+
+
+def test_after_and_until_together(tmp_path, capsys):
+    record = tmp_path / "range.txt"
+    write_with_start(record, 20e-6)
+    assert transfer.main([str(record), "--after", "6e-6", "--until", "1.006e-3"]) == 0
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert values == pytest.approx([1.926, 1.926], abs=0.02)
+
+
+def test_empty_window_fails(tmp_path):
+    record = tmp_path / "range.txt"
+    write_with_start(record, 0.0)
+    assert transfer.main([str(record), "--after", "5e-4", "--until", "4e-4"]) == 1
+    assert transfer.main([str(record), "--after", "2e-3"]) == 1
+
+
+def test_after_past_full_scale_fails(tmp_path):
+    # From 0.9 ms the triangle never returns to -0.4 V
+    record = tmp_path / "range.txt"
+    write_with_start(record, 0.0)
+    assert transfer.main([str(record), "--after", "0.9e-3"]) == 1
+
+
+def test_garbled_after_fails(tmp_path):
+    record = tmp_path / "range.txt"
+    write_with_start(record, 0.0)
+    with pytest.raises(SystemExit):
+        transfer.main([str(record), "--after", "six"])
+
+
+def test_missing_file_with_after_fails(tmp_path):
+    assert transfer.main([str(tmp_path / "absent.txt"), "--after", "6e-6"]) == 1

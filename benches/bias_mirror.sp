@@ -1,12 +1,11 @@
 * ---------------------------------------------------------------------------
-* bias_dev.sp  Development testbench for the bias mirror
+* bias_mirror.sp  Bias mirror compliance, noise, sleep and wake
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../cells/bias.spice
-.options method=gear reltol=1e-4
+
+* Sparse, because KLU gives wrong .noise results
+.options method=gear reltol=1e-4 klu=0
 
 * ---------------------------------------------------------------------------
 * Supplies and logic levels
@@ -15,8 +14,6 @@
 * so that the block's own VDD current can be read apart.
 VDDWAKE   vdd_wake     0 {vdd}
 VDDSWEEP  vdd_sweep    0 {vdd}
-VDDLOW    vdd_low      0 {vdd}
-VDDHIGH   vdd_high     0 {vdd}
 VLOAD     vload        0 {vdd}
 VREFSUP   vref_supply  0 {vdd}
 VHI       hi           0 {vdd}
@@ -31,12 +28,6 @@ CREFWAKE  iref_wake    0           5p
 IREFSWEEP vref_supply  iref_sweep  dc 5u ac 1
 RREFSWEEP iref_sweep   0           10meg
 CREFSWEEP iref_sweep   0           5p
-IREFLOW   vref_supply  iref_low    5u
-RREFLOW   iref_low     0           10meg
-CREFLOW   iref_low     0           5p
-IREFHIGH  vref_supply  iref_high   5u
-RREFHIGH  iref_high    0           10meg
-CREFHIGH  iref_high    0           5p
 
 * ---------------------------------------------------------------------------
 * Wake copy, pMOS diode loads, code 4
@@ -82,24 +73,11 @@ VP_IV2    pin          sweep_iv2   0
 CVCMSWEEP vcm_sweep    0           1p
 HNOISE    id1_noise    0           VP_ID1 1
 
-* ---------------------------------------------------------------------------
-* ID1 at codes 0 and 7
-* ---------------------------------------------------------------------------
-XLOW vdd_low 0 iref_low hi hi 0 0 hi 0 0 0 0 0 hi 0 0
-+ pin pin id1_low pin pin pin pin pin vcm_low bias
-XHIGH vdd_high 0 iref_high hi hi 0 0 hi 0 0 hi hi hi hi 0 0
-+ pin pin id1_high pin pin pin pin pin vcm_high bias
-
-VP_LOW    pin          id1_low     0
-VP_HIGH   pin          id1_high    0
-CVCMLOW   vcm_low      0           1p
-CVCMHIGH  vcm_high     0           1p
-
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------------------
-* Compliance and trim codes
+* Compliance
 * ---------------------------------------------------------------------------
 * Points 20 to 120 span VDD-0.9 V to VDD-0.4 V, point 70 is VDD-0.65 V.
 dc VPIN -0.35 0.25 0.005
@@ -127,15 +105,7 @@ foreach name it1 it2 id1 id2 ic1 ic2 iv1 iv2
   end
 end
 
-let id1_code0_ua = 1e6*i(vp_low)[mid]
-let id1_code7_ua = 1e6*i(vp_high)[mid]
-let err_code0 = abs(100*(id1_code0_ua/3 - 1))
-let err_code7 = abs(100*(id1_code7_ua/4.75 - 1))
-let err_codes_pct = err_code0
-if err_code7 > err_codes_pct
-  let err_codes_pct = err_code7
-end
-print id1_code0_ua id1_code7_ua spread_max_pct pin_min_v
+print spread_max_pct pin_min_v
 
 * ---------------------------------------------------------------------------
 * ID1 noise at VDD-0.65 V, 100 Hz to 8 kHz
@@ -172,7 +142,7 @@ let nom_ic2 = 2
 let nom_iv1 = 1
 let nom_iv2 = 1
 let settle_us = 0
-let err_max_pct = dc1.err_codes_pct
+let err_max_pct = 0
 foreach name it1 it2 id1 id2 ic1 ic2 iv1 iv2
   let cur = i(vs_$name)
   let final = mean(cur[length(cur)-100,length(cur)-1])

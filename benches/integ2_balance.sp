@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* integ2_dev.sp  integ2 balance, common mode, unit step and current
+* integ2_balance.sp  integ2 balance, common mode, unit step and current
 * ---------------------------------------------------------------------------
 
 .include ../cells/integ2.spice

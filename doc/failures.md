@@ -10,6 +10,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 4. **Load currents unsettled at 10 us.** The wake bench first judged only the eight bias lines, which settle to 0.007 %. Printed apart, the first integrator's CMFB-controlled loads were 23 % from their final current at slow, 2.3 % at typical and 2.1 % at fast, 3.5 us after RESET is released, with X1's common mode still 8.8 mV off at slow. The review counts the loads as bias currents, so the wake bench now judges them (and the tails) under bias_err_pct, and the row stands in signoff/pending until the common-mode settling is fixed.
 5. **Operating point of the sleeping macro.** At slow every stepping method failed, because the nodes that only leakage defines in sleep float at -40 C. Starting from a supply ramp without an operating point avoided it but measured charging current as sleep current (2.1 uA in the first integrator against 22 nA). Fix: a node shunt in the whole-circuit decks only (1 TOhm, 10 GOhm for the two-macro wake deck).
 6. **`make typ` stopped at the sine run.** `signoff sim` judges every run of mod_dc against the DC-mean rows, which a sine input misses by design, and exits non-zero. Fix: the target ignores that run's verdict, and bitmean.py, which writes the bitstream, fails on a missing or short record.
+7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 for the whole-circuit decks that keep their logic as transistors.
 
 ## Sequencer
 
@@ -41,6 +42,9 @@ Each entry is a failure met while the design was built: what failed, its cause a
 6. **X1 swing error read as 4 to 7.5 % of ID1.** The gm1_range bench sampled the output current at the corners of the X1 ramp, where C1's charging current (2 C1 dV/dt, 2.9 and 5.75 % of ID1 at typical) dominated, and the leak was first put at a 35 us time constant. Fix: the bench holds each X1 level for 20 us before it samples. The true error was 1.1 to 1.5 %.
 7. **Leak of 1.1 to 1.5 % at +-250 mV.** Half came from the pair's drain conductance and half from its drain-to-gate coupling onto the held gates, and the load cascodes (L = 1 um, 0.17 V across) left saturation near X1 = 0.35 V. Fix: cross-coupled 0.13 pF neutralising capacitors from each output to the opposite held gate, Cg reduced by their area to keep alpha, load cascodes at L = 4 um and their bias 0.11 V lower, and the fixed-load reference widened by 4 % to restore the common mode. Error 0.02 / 0.19 / 0.10 % (typical, slow, fast).
 8. **Cascoded pair, rejected.** pMOS cascodes on the pair drains cut the swing error to 0.3 %, but the pair's sources follow the gate signal, so a fixed cascode gate pushed the pair into triode: THD -47 dBc, full-scale error 6.7 to 8.7 % and 6.1 mV droop at fast. Removed in favour of the neutralising capacitors.
+9. **X1 slew-limited at wake-up.** X1 starts at 0 V after sleep, and only the tails' excess over the fixed loads (about 4 uA into 2 x 23 pF) lifted it, so its common mode reached VCM about 10 us after release at slow and the CMFB-controlled loads were 23 % off there. It also left Gm2's gates held while X1 was still 0.3 V low. Fix: a follower of VCM (16 uA tail from IV1) drives both outputs through long-L switches until the load fast start ends at cycle 6. X1 is within 5 mV of VCM 3.5 us after release at slow.
+10. **Fixed loads 12 % low when the fast start ended.** The load fast-start leg was a short-L copy of the IV1 diode, whose ratio moves with the corner, and the load gate node then relaxed with a time constant near 2 us, so the fixed loads were still 1 % low and the controlled loads 3 to 5 % off 10 us after release at slow. Fix: the leg is a ten-finger copy of the VREF_N reference turned by a pMOS mirror, and the fixed-load reference has three fingers instead of one. A copy with the IV1 diode's own L was tried first and loaded IV1 so much that VB1 was 190 mV off when HOLD opened at slow.
+11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Not fixed; the wake rows meet their limits but not half of them (signoff/pending).
 
 ## Second integrator
 

@@ -1,0 +1,76 @@
+# Block benches at the corner crossings
+
+## 1. Scope
+
+Section 6 of the architecture asks for each block's short benches to be run once outside CI at the crossings that the ranges allow. This document holds those figures for the first integrator's benches and the bias block's trim bench. They come from the schematic of integ1, because benches/crossings.toml carries no layout key. The runs were made at commit b8d1d12 (b8d1d1216eeb0c454d914745c896d2bc9908d62d) with uncommitted changes in the work tree, among them cells/integ1.spice, cells/bias.spice and the gm1_range and gm1_thd decks.
+
+Every figure in section 3 was made by one command, which runs each bench once at each crossing, two at a time.
+
+```
+make -k -j2 crossings
+```
+
+For each bench and corner the target runs the following, and leaves the run and its log in build/crossings/.
+
+```
+signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH_CORNER
+```
+
+## 2. Crossings
+
+The five crossings below combine a process corner with the opposite temperature, supply or resistor and capacitor corner.
+
+| Corner     | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|------------|---------|---------|-----------------|--------------------------|
+| ss_hot     | ss      | 1.08    | 85              | wcs                      |
+| ff_cold    | ff      | 1.32    | -40             | bcs                      |
+| ff_low_hot | ff      | 1.08    | 85              | bcs                      |
+| ss_rc_fast | ss      | 1.08    | -40             | bcs                      |
+| ff_rc_slow | ff      | 1.32    | 85              | wcs                      |
+
+## 3. Results
+
+The table gives the worst value that each bench printed at each crossing, beside the limit of its row in signoff/wisp.toml or signoff/wisp.limits.toml. A value in bold misses its limit.
+
+| Figure                      | Limit      | ss_hot    | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
+|-----------------------------|------------|-----------|---------|------------|------------|------------|
+| cmfb_stab.pm1_deg           | ≥ 60       | 75.4      | 72.3    | 72.3       | 72.9       | 74.9       |
+| cmfb_stab.pm2_deg           | ≥ 60       | 80.6      | 77.6    | 78.9       | 77.8       | 80.3       |
+| gm1_range.gm1_fs_err_pct    | ≤ 1.25 %   | 0.682     | 0.866   | 1.020      | 0.866      | 0.618      |
+| gm1_range.x1_swing_err_pct  | ≤ 0.2 %    | **0.922** | 0.107   | **0.607**  | **0.218**  | **0.296**  |
+| gm1_thd.thd_dbc             | ≤ -62 dBc  | -67.57    | -65.56  | -63.85     | -65.55     | -68.19     |
+| gm1_noise.vn_uvrms          | ≤ 40 uVrms | 35.64     | 31.10   | 34.83      | 29.50      | 37.08      |
+| droop.droop_mv              | ≤ 5 mV     | 0.50      | 2.26    | **5.19**   | 0.68       | 3.06       |
+| trim.trim_err_pct           | ≤ 1 %      | 0.423     | 0.423   | 0.409      | 0.424      | 0.416      |
+
+The droop row is judged at 85 C in sign-off, and its crossing figures were taken at each crossing's own temperature. gm1_range and gm1_thd reached their operating point by gmin stepping at every crossing, with no transient fallback.
+
+## 4. Rows missed at a crossing
+
+### 4.1 X1 swing
+
+x1_swing misses at four of the five crossings and is worst hot at low supply. The cause is the value of VB1 that the held gates keep when HOLD opens. The load fast start (XMFLN, a ten-finger copy of VREF_N) and the common-mode preset's tail (XMPT1 on IV1) are both switched off by FAST_LOAD at cycle 6, and each kicks the VB1 reference while the VB1 fast start, which mirrors VREF_N twenty times, is still on. VB1 falls by about 22 mV at ss_hot. Once the VB1 fast start ends, only the 1 uA replica behind its 300 kOhm source resistor recharges the 40 pF of held gates, with a time constant of about 15 us, so HOLD opens at 5 us with the gates still low. The pair's sources then sit about 30 mV lower, and with X1 at 0.575 V the pair keeps only about 0.13 V across it, below the 0.15 V of section 5.2.
+
+The table below compares scratch copies of integ1 on a shortened swing deck (build/crossings/swing/, schematic, HOLD opening at 5 us). The first row is the current cell and the second the cell at b8d1d12.
+
+| integ1                                              | VB1 at HOLD, ss_hot (V) | Settled VB1, ss_hot (V) | x1_swing ss_hot (%) | x1_swing slow (%) |
+|-----------------------------------------------------|-------------------------|-------------------------|---------------------|-------------------|
+| Current                                             | 0.336                   | 0.373                   | 0.927               | 0.255             |
+| At b8d1d12                                          | 0.367                   | 0.373                   | 0.619               | 0.192             |
+| Current, preset output switches removed             | not measured            | not measured            | 0.919               | 0.255             |
+| Current, preset tail and switches removed           | 0.351                   | 0.373                   | 0.739               | not run           |
+| Current, load fast start as at b8d1d12              | not measured            | not measured            | 0.733               | 0.222             |
+| Current, XMFLS and XMPT0 switched by FAST_VB        | 0.359                   | 0.373                   | 0.677               | 0.207             |
+
+Capacitor units, wire loads and the three-finger fixed-load reference move x1_swing by less than 0.001 % at slow. The last row ends the two kicks at cycle 7 together with the VB1 fast start. It changes two gate connections in cells/integ1.spice, XMFLS from FAST_LOAD to FAST_VB and XMPT0 from FAST_LOADB to FAST_VBB, and leaves the preset's output switches and the load fast start's own switches on FAST_LOAD. The table below gives its x1_swing at the other corners on the same swing deck.
+
+| x1_swing (%)     | typ   | slow  | fast  | ss_hot | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
+|------------------|-------|-------|-------|--------|---------|------------|------------|------------|
+| Current          | 0.059 | 0.255 | 0.196 | 0.927  | 0.106   | 0.618      | 0.219      | 0.297      |
+| Kicks at cycle 7 | 0.033 | 0.207 | 0.179 | 0.677  | 0.121   | 0.521      | 0.183      | 0.277      |
+
+The change closes ss_rc_fast and brings slow within 0.007 % of the limit, but it does not close the hot crossings, where even the cell at b8d1d12 reads 0.62 % at ss_hot. Closing them needs VB1 settled when HOLD opens, or more pair headroom at the top of the X1 swing. The change has not been run on the wake bench, where the preset tail and the load fast-start mirror now draw current for half a clock longer.
+
+### 4.2 Droop
+
+Droop at ff_low_hot is 5.19 mV against 5 mV, with α 0.491 measured in the run. The same schematic reads 4.22 mV at the sign-off fast corner (ff, 1.32 V, 85 C, `signoff sim signoff/wisp.toml droop --corner fast --schematic`), so the lower supply costs about 1 mV. The sign-off row sees fast devices only at 1.32 V, so it has not judged this crossing before.
