@@ -33,7 +33,7 @@ VON1   on1        0          {vdd}
 VOFF1  off1       0          0
 
 XINT1  vdd 0 inp1 inn1 vcmi1 x1p x1n vcm1 it1 id1 ic1 iv1
-+      on1 off1 off1 on1 on1 off1 on1 on1 off1 integ1
++      on1 off1 on1 off1 on1 on1 on1 off1 integ1
 
 CX2P   x1p        0          2p
 CX2N   x1n        0          2p

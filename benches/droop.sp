@@ -13,7 +13,6 @@ VCMI   VCMI  0     0.6
 VCM    VCM   0     0.45
 
 VBON   BIAS_ON   0  pwl(0 0 1n {vdd})
-VFL    FAST_LOAD 0  pwl(0 0 1n {vdd} 4u {vdd} 4.001u 0)
 VFV    FAST_VB   0  pwl(0 0 1n {vdd} 4.5u {vdd} 4.501u 0)
 VHOLD  HOLD      0  pwl(0 0 1n {vdd} 5u {vdd} 5.001u 0)
 VPCM   PLATE_CM  0  pwl(0 0 1n {vdd} 5.5u {vdd} 5.501u 0)
@@ -41,7 +40,7 @@ RINNA  SIGB  INNA  1k
 VINB   SIGB  0     0.5
 
 XA     VDD 0 INPA INNA VCMI X1PA X1NA VCM ITA IDA ICA IVA
-+      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
++      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
 * integ2 input, estimate
 CX2PA  X1PA  0     2p
@@ -64,7 +63,7 @@ RINPB  VCMI  INPB  1k
 RINNB  VCMI  INNB  1k
 
 XB     VDD 0 INPB INNB VCMI X1PB X1NB VCM ITB IDB ICB IVB
-+      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
++      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
 CX2PB  X1PB  0     2p
 CX2NB  X1NB  0     2p

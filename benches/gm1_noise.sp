@@ -26,7 +26,6 @@ XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 
 * ---------------------------------------------------------------------------
 
 VBON   BIAS_ON   0  {vdd}
-VFL    FAST_LOAD 0  0
 VFV    FAST_VB   0  0
 VHOLD  HOLD      0  0
 VPCM   PLATE_CM  0  0
@@ -48,7 +47,7 @@ EINN   INN   VCMI  SIG 0 -0.5
 * ---------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
-+      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
++      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
 * The held gates have no DC path once HOLD is open. Noiseless 1 GOhm
 * resistors to VB1 set their operating point without adding kT/C noise.

@@ -31,7 +31,6 @@ RIV1   IV1   0     10meg
 * HOLD and PLATE_CM closed, because that state has an operating point. Asleep,
 * the held gates and plates float and the operating point fails.
 VBON   BIAS_ON   0  {vdd}
-VFL    FAST_LOAD 0  pwl(0 {vdd} 4u {vdd} 4.001u 0)
 VFV    FAST_VB   0  pwl(0 {vdd} 4.5u {vdd} 4.501u 0)
 VHOLD  HOLD      0  pwl(0 {vdd} 5u {vdd} 5.001u 0)
 VPCM   PLATE_CM  0  pwl(0 {vdd} 5.5u {vdd} 5.501u 0)
@@ -54,7 +53,7 @@ RINN   SIG_N INN   1k
 * ---------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
-+      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
++      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
 VX1P   X1P   0     0.45
 VX1N   X1N   0     0.45

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt integ1 VDD VSS INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
-+ BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN
++ BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN
 
 * ---------------------------------------------------------------------------
 * Control logic
@@ -24,8 +24,6 @@ XMI3N  PLATE_INB  PLATE_IN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 * fast-start control
 XMI4P  FAST_VBB   FAST_VB    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
 XMI4N  FAST_VBB   FAST_VB    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XMI5P  FAST_LOADB FAST_LOAD  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
-XMI5N  FAST_LOADB FAST_LOAD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * DAC steering, NOR(YP, RESET) and NOR(YN, RESET)
 * A low output turns its pMOS steering switch on, so RESET parks both sides on.
@@ -167,14 +165,14 @@ XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * the IV1 diode's own size loaded IV1 so much that VB1 was 190 mV off when
 * HOLD opened at slow.
 XMFLN  FAST_L0    VREF_N     FAST_LS VSS sg13_lv_nmos w=20u l=4u ng=10
-XMFLS  FAST_LS    FAST_LOAD  VSS  VSS  sg13_lv_nmos w=2u l=0.13u
+XMFLS  FAST_LS    PLATE_CM   VSS  VSS  sg13_lv_nmos w=2u l=0.13u
 XMFLD  FAST_L0    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
 XMFL0  FAST_L1    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
 * Both switches pass about 0.45 V, so they are long-L devices, whose lower
 * threshold keeps them on at slow.
-XMFL1  FAST_L1    FAST_LOAD  FAST_L2 VSS sg13_lv_nmos w=4u l=1u
+XMFL1  FAST_L1    PLATE_CM   FAST_L2 VSS sg13_lv_nmos w=4u l=1u
 XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
-XMFL3  FAST_L2    FAST_LOAD  VLOAD VSS sg13_lv_nmos w=4u l=1u
+XMFL3  FAST_L2    PLATE_CM   VLOAD VSS sg13_lv_nmos w=4u l=1u
 
 * cascode bias, 1 uA from IC1, load replica plus 0.11 V across the resistor
 * The loads get only 0.22 V, so that the cascodes stay saturated with X1 down
@@ -217,7 +215,7 @@ XMCDD  VCTRL      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * balance point.
 
 * tail, about 16 uA from IV1, switched at its source to keep the kick off IV1
-XMPT0  PRE_S1     FAST_LOADB VDD  VDD  sg13_lv_pmos w=4u l=0.13u
+XMPT0  PRE_S1     PLATE_CMB  VDD  VDD  sg13_lv_pmos w=4u l=0.13u
 XMPT1  PRE_TAIL   IV1        PRE_S1 VDD sg13_lv_pmos w=16u l=2.5u ng=2
 
 * pair, wide for weak inversion, so the tail keeps 0.1 V at slow
@@ -229,8 +227,8 @@ XMPM1  PRE_D1     PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2
 XMPM2  PRE_OUT    PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2
 
 * output switches, long L for a low threshold at 0.45 V, open from cycle 6
-XMPSP  X1P        FAST_LOAD  PRE_OUT VSS sg13_lv_nmos w=4u l=1u
-XMPSN  X1N        FAST_LOAD  PRE_OUT VSS sg13_lv_nmos w=4u l=1u
+XMPSP  X1P        PLATE_CM   PRE_OUT VSS sg13_lv_nmos w=4u l=1u
+XMPSN  X1N        PLATE_CM   PRE_OUT VSS sg13_lv_nmos w=4u l=1u
 
 * ---------------------------------------------------------------------------
 * VB1 replica

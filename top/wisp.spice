@@ -29,7 +29,7 @@ XBIAS  VDD VSS IREF BIAS_ON TRIM_GM1_2 TRIM_GM1_1 TRIM_GM1_0 TRIM_GM2_2 TRIM_GM2
 +      IT1_B IT2_B ID1_B ID2_B IC1_B IC2_B IV1_B IV2_B VCM bias
 
 XINT1  VDD VSS INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
-+      BIAS_ON FAST_LOAD FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
++      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
 XINT2  VDD VSS X1P X1N X2P X2N VCM IT2 ID2 IC2 IV2
 +      BIAS_ON FAST_LOAD FAST_VB HOLD RESET YP YN integ2
