@@ -25,6 +25,16 @@ XMI3N  PLATE_INB  PLATE_IN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMI4P  FAST_VBB   FAST_VB    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
 XMI4N  FAST_VBB   FAST_VB    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
+* preset enable, PLATE_CM and BIAS_ON
+* PLATE_CM is high asleep too, so the preset and the load fast start take
+* BIAS_ON as well; on PLATE_CM alone their legs leaked 0.27 uA at fast, 85 C.
+XMI5A  PRESETB    PLATE_CM   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI5B  PRESETB    BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI5C  PRESETB    PLATE_CM   PRESET_M VSS sg13_lv_nmos w=0.3u l=0.13u
+XMI5D  PRESET_M   BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMI6P  PRESET     PRESETB    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XMI6N  PRESET     PRESETB    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
 * DAC steering, NOR(YP, RESET) and NOR(YN, RESET)
 * A low output turns its pMOS steering switch on, so RESET parks both sides on.
 XMG1A  STEER_NA   YP         VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
@@ -160,19 +170,20 @@ XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * load fast start, 10 uA into a diode of the same density
 * The leg is a ten-finger copy of the VREF_N reference turned over by a pMOS
 * mirror, so its current is an exact finger ratio of IV1 at every corner,
-* which a short-L copy straight off IV1 is not. VREF_N is a small, fast node,
-* so the kick when the leg opens is gone long before HOLD opens. A copy of
-* the IV1 diode's own size loaded IV1 so much that VB1 was 190 mV off when
-* HOLD opened at slow.
+* which a short-L copy straight off IV1 is not. A copy of the IV1 diode's own
+* size loaded IV1 so much that VB1 was 190 mV off when HOLD opened at slow.
+* The leg and the preset below end when PLATE_CM opens at cycle 9, after
+* HOLD, because their kicks on VREF_N and IV1 at cycle 6 left the held gates
+* up to 37 mV low.
 XMFLN  FAST_L0    VREF_N     FAST_LS VSS sg13_lv_nmos w=20u l=4u ng=10
-XMFLS  FAST_LS    PLATE_CM   VSS  VSS  sg13_lv_nmos w=2u l=0.13u
+XMFLS  FAST_LS    PRESET     VSS  VSS  sg13_lv_nmos w=2u l=0.13u
 XMFLD  FAST_L0    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
 XMFL0  FAST_L1    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
 * Both switches pass about 0.45 V, so they are long-L devices, whose lower
 * threshold keeps them on at slow.
-XMFL1  FAST_L1    PLATE_CM   FAST_L2 VSS sg13_lv_nmos w=4u l=1u
+XMFL1  FAST_L1    PRESET     FAST_L2 VSS sg13_lv_nmos w=4u l=1u
 XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
-XMFL3  FAST_L2    PLATE_CM   VLOAD VSS sg13_lv_nmos w=4u l=1u
+XMFL3  FAST_L2    PRESET     VLOAD VSS sg13_lv_nmos w=4u l=1u
 
 * cascode bias, 1 uA from IC1, load replica plus 0.11 V across the resistor
 * The loads get only 0.22 V, so that the cascodes stay saturated with X1 down
@@ -211,11 +222,11 @@ XMCDD  VCTRL      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * X1 starts at 0 V after sleep, and the tails' excess over the fixed loads
 * alone took 10 us to lift 2 x 23 pF to VCM at slow. A follower of VCM drives
-* both outputs until the load fast start ends, so CMFB1 takes over at its
-* balance point.
+* both outputs until PLATE_CM opens, so CMFB1 takes over at its balance
+* point and Gm2's gates are held with X1 at VCM.
 
 * tail, about 16 uA from IV1, switched at its source to keep the kick off IV1
-XMPT0  PRE_S1     PLATE_CMB  VDD  VDD  sg13_lv_pmos w=4u l=0.13u
+XMPT0  PRE_S1     PRESETB    VDD  VDD  sg13_lv_pmos w=4u l=0.13u
 XMPT1  PRE_TAIL   IV1        PRE_S1 VDD sg13_lv_pmos w=16u l=2.5u ng=2
 
 * pair, wide for weak inversion, so the tail keeps 0.1 V at slow
@@ -226,9 +237,9 @@ XMPI2  PRE_OUT    PRE_OUT    PRE_TAIL PRE_TAIL sg13_lv_pmos w=40u l=1u ng=4
 XMPM1  PRE_D1     PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2
 XMPM2  PRE_OUT    PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2
 
-* output switches, long L for a low threshold at 0.45 V, open from cycle 6
-XMPSP  X1P        PLATE_CM   PRE_OUT VSS sg13_lv_nmos w=4u l=1u
-XMPSN  X1N        PLATE_CM   PRE_OUT VSS sg13_lv_nmos w=4u l=1u
+* output switches, long L for a low threshold at 0.45 V, open from cycle 9
+XMPSP  X1P        PRESET     PRE_OUT VSS sg13_lv_nmos w=4u l=1u
+XMPSN  X1N        PRESET     PRE_OUT VSS sg13_lv_nmos w=4u l=1u
 
 * ---------------------------------------------------------------------------
 * VB1 replica

@@ -114,3 +114,71 @@ A second reading of the plan raised the cases below.
        that
      - Row gm1_fullscale (gm1_range, transfer error at +-400 mV at most
        1.25 % at every corner, the compression that the THD row allows)
+
+3. Third review
+---------------
+
+The first cut was measured on transistors, and the change that answers it
+(two logic power domains, event-driven logic in the running benches, the
+drawn core) was reviewed again. T1 and T2 were measured on the schematic at
+commit b8d1d12; the others are hand calculations from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The logic's 1100 transistors dominate every whole-circuit run
+       (10.8 min of CPU for mod_dc at typical)
+     - Risk
+     - The switched logic runs event-driven (d_cosim on Icarus) in mod_dc,
+       mod_sine and wake's second macro; every cell that drives an analog
+       block stays transistors
+     - top/seq_events.spice against the transistor netlist, every control
+       edge within 50 ps (one run, typical); mod_dc at typical both ways
+       (doc/failures.md); CPU times in the README
+   * - T2
+     - X1's common mode is slew-limited at wake-up, so the controlled loads
+       are 23 % off 10 us after release at slow
+     - Blocking
+     - A follower of VCM drives X1 until PLATE_CM opens, the load fast start
+       is an exact finger ratio of IV1, and the fixed-load reference has
+       three fingers
+     - wake at every corner, two release phases; the plot of X1's common
+       mode, the load currents and VCTRL (wake.png). Half of each limit is
+       not reached at slow (signoff/pending)
+   * - T3
+     - The stock flow puts switched cells on VDD
+     - Risk
+     - Two logic blocks, each through the flow with its own supply
+     - Not built yet: seq_flow stands in signoff/pending
+   * - T4
+     - The plan's capacitor values differ from the first cut's
+     - Blocking
+     - The schematic lists each capacitor as its units, and the layout
+       takes its counts from it
+     - LVS of integ1 in signoff/integ1.toml; the planted fault
+       integ1_cin_crossed is refused
+   * - T5
+     - A power-up with EN high leaves the logic uncleared
+     - Risk
+     - EN low is the only reset and must stay low while VDD ramps; the
+       README's port table says so
+     - seq_tb from unknown flops with EN low; seq_power ramps VDD with EN
+       low (typical and fast; slow does not converge, signoff/pending)
+   * - T6
+     - The sleep budget left out the clock gate's switching
+     - Margin
+     - Budget with the switching listed
+     - sleep at fast, 85 C, printing the always-on, header and analog shares
+   * - T7
+     - Event-driven logic leaves its power out of active_uw
+     - Margin
+     - The first of wake's two macros keeps its logic as transistors and
+       alone gives active_uw
+     - wake, active_uw from macro a and active_events_uw from macro b

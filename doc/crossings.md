@@ -74,3 +74,14 @@ The change closes ss_rc_fast and brings slow within 0.007 % of the limit, but it
 ### 4.2 Droop
 
 Droop at ff_low_hot is 5.19 mV against 5 mV, with α 0.491 measured in the run. The same schematic reads 4.22 mV at the sign-off fast corner (ff, 1.32 V, 85 C, `signoff sim signoff/wisp.toml droop --corner fast --schematic`), so the lower supply costs about 1 mV. The sign-off row sees fast devices only at 1.32 V, so it has not judged this crossing before.
+
+### 4.3 After the change at commit 5cd25d8
+
+The kicks were then moved past HOLD altogether: the preset and the load fast start are switched by PLATE_CM, which opens at cycle 9, one cycle after HOLD, so nothing disturbs VB1 while the gates are captured. At commit 5cd25d8 gm1_range and droop were run once more on the schematic at the crossings (`signoff sim benches/crossings.toml BENCH --corner CORNER`), with the figures below.
+
+| Figure (schematic)          | Limit    | ss_hot    | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
+|-----------------------------|----------|-----------|---------|------------|------------|------------|
+| gm1_range.x1_swing_err_pct  | ≤ 0.2 %  | **0.661** | 0.123   | **0.508**  | 0.178      | **0.274**  |
+| droop.droop_mv              | ≤ 5 mV   | not run   | not run | **5.17**   | not run    | not run    |
+
+At the sign-off corners the same cell reads 0.194 to 0.202 % at slow, 0.022 to 0.030 % at typical and 0.144 to 0.177 % at fast. Three crossings still miss x1_swing and ff_low_hot still misses droop. Both stand in signoff/pending.

@@ -7,16 +7,25 @@ Each entry is a failure met while the design was built: what failed, its cause a
 1. **Timestep too small at IREF.** Whole-circuit runs stopped at 27.6 us (typical) and at 0.33 us (slow power-up) with ngspice unable to converge at IREF. Gear with the default tolerance averaged 8.5 Newton iterations a point, and the kit's rppd model at IREF alone accounted for about 40 % of the run time. Fix: reltol = 3e-4 for every run, 3.6 iterations a point and faster overall.
 2. **Second release after a simulator reset.** The wake bench ran two releases with `reset` between them; the second stopped at 7.6 us although the same release ran cleanly on its own. Fix: two macros in one run, released a quarter clock apart.
 3. **Expressions in measures.** `meas ... find v(a)+v(b)` and `$name` inside a node name printed nothing useful. Fix: a `let` vector first, and `{$name}` for substitution.
-4. **Load currents unsettled at 10 us.** The wake bench first judged only the eight bias lines, which settle to 0.007 %. Printed apart, the first integrator's CMFB-controlled loads were 23 % from their final current at slow, 2.3 % at typical and 2.1 % at fast, 3.5 us after RESET is released, with X1's common mode still 8.8 mV off at slow. The review counts the loads as bias currents, so the wake bench now judges them (and the tails) under bias_err_pct, and the row stands in signoff/pending until the common-mode settling is fixed.
+4. **Load currents unsettled at 10 us.** The wake bench first judged only the eight bias lines, which settle to 0.007 %. Printed apart, the first integrator's CMFB-controlled loads were 23 % from their final current at slow, 2.3 % at typical and 2.1 % at fast, 3.5 us after RESET is released, with X1's common mode still 8.8 mV off at slow. The review counts the loads as bias currents, so the wake bench now judges them (and the tails) under bias_err_pct, The slew at wake-up behind it is fixed (First integrator, 9 and 10).
 5. **Operating point of the sleeping macro.** At slow every stepping method failed, because the nodes that only leakage defines in sleep float at -40 C. Starting from a supply ramp without an operating point avoided it but measured charging current as sleep current (2.1 uA in the first integrator against 22 nA). Fix: a node shunt in the whole-circuit decks only (1 TOhm, 10 GOhm for the two-macro wake deck).
 6. **`make typ` stopped at the sine run.** `signoff sim` judges every run of mod_dc against the DC-mean rows, which a sine input misses by design, and exits non-zero. Fix: the target ignores that run's verdict, and bitmean.py, which writes the bitstream, fails on a missing or short record.
-7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 for the whole-circuit decks that keep their logic as transistors.
+7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 in the wake deck, whose first macro keeps its logic as transistors. The wake run at slow then took 37 min of CPU.
 
 ## Sequencer
 
 1. **Floating BIAS_ON in the transistor netlist.** The sequencer drew 18 uA static at typical. Yosys made the BIAS_ON port the same net as EN, and the SPICE writer named the net after the later port, so EN reached nothing. Fix: a buffer (`insbuf`) keeps the two ports apart, and the writer now stops when two ports share a net.
 2. **Timestep too small on the clock pin.** The sequencer alone stopped at 6.1 us with Gear integration and default tolerances. The clock pin had only a gate on it behind the 200 Ohm source. Fix: the top netlist carries a 50 fF wire load on CLK, which it has in any case.
 3. **Sleep current over the limit.** The whole macro drew 0.92 uA asleep at fast, 85 C, with 0.74 uA of it in the sequencer's 94 kit cells even with the clock stopped. A kit flip-flop leaks about 20 nA there, against the 0.57 nW that the typical Liberty gives at 25 C. Not fixed yet; the row stands in signoff/pending.
+4. **Sleep current, fixed.** The counter and registered controls moved to a switched rail VDDL behind a pMOS header, with the clock gate, synchroniser and isolation gates on VDD. The macro draws 0.30 uA asleep at fast, 85 C (always-on logic 0.18, header 0.004, analog 0.12 uA).
+5. **seq_power stopped during the VDDL ramp.** A 5 ns maximum step over the 60 ns ramp. Fix: TMAX 1 ns.
+6. **seq_power stopped at clock edges at typical and fast.** The shared reltol of 3e-4. Fix: reltol 1e-4 in the deck.
+7. **seq_power stops at slow.** Steps of 1e-21 s at clock or EN edges at -40 C, with a floating node in the clock gate 0.21 V above VDD in one dump. reltol, itl4, trapezoidal integration, maxord 1, KLU and looser abstol and vntol only moved the stop. Not fixed; in signoff/pending.
+8. **VDDL droop 31 mV at fast** with a 15 pF MIM, about 0.4 pC drawn on each clock edge. Fix: about 29 pF of pMOS capacitors, which leak nine times less than nMOS ones and only while VDDL is up.
+9. **Release race.** The switched flops would be cleared and clocked by the same edge. Fix: a second clock gate, enabled by the second synchroniser stage, clocks the switched block, whose first edge then comes a whole clock after the clear is released.
+10. **Buffer on clear_n.** Yosys put a buffer between clear_n and its alias. Fix: clear_n is the register itself.
+11. **Icarus refused force on the joining nets** between the two modules in the testbench. Fix: the top declares them as wires.
+12. **The event-driven model stayed at time 0.** The Yosys netlist carries no timescale, so under Icarus's default of 1 s every event would round to zero. Fix: rtl/timescale.v is compiled ahead of it, and iverilog gets the top with -s, which also keeps the kit's other cells out of the model.
 
 ## Comparator
 
@@ -30,6 +39,9 @@ Each entry is a failure met while the design was built: what failed, its cause a
 2. **Sleep current 56 nA at fast, 85 C.** The BIAS_ON switches (0.25 um a finger) leaked, short-channel off current and the long cascode at VGS = 0. Fix: 0.05 um a finger, 14.5 nA, at a cost of 1 to 2 mV of matched drop.
 3. **ID1 noise 23.5 uV input-referred.** Flicker of the ID1 mirror and the reference dominated with single fingers. Fix: 2 x 2 series-parallel stacks, 14.6 uV, settling 2.46 us instead of 2.06 us.
 4. **Half-unit leg 6 to 12 % off.** Drawn as one wider finger, it suffered the narrow-width effect. Fix: two unit fingers in series, 0.06 % off.
+5. **ID1 centring.** With the capacitor units and the extracted wiring, alpha fell by about 2 %, and the typical mean was 0.514 before and 0.510 after the schematic change. Fix: ID1 from 64 to 65.5 fingers (4.09 uA), legs of 8, 17 and 33 fingers. The trims keep their ratios within 0.42 %, because legs can only be made of half fingers.
+6. **Offset read with DAC1 parked.** The split between the two steering switches depends on their own mismatch, which read sigma 5.9 mV and up to 15.6 mV, an error the running loop never sees. Fix: gm1_offset steers DAC1 each way and averages.
+7. **Operating point failed in 14 of 20 offset samples.** Fix: a 10 GOhm node shunt in the offset bench, which moved the offset by less than 0.01 mV.
 
 ## First integrator
 
@@ -45,6 +57,15 @@ Each entry is a failure met while the design was built: what failed, its cause a
 9. **X1 slew-limited at wake-up.** X1 starts at 0 V after sleep, and only the tails' excess over the fixed loads (about 4 uA into 2 x 23 pF) lifted it, so its common mode reached VCM about 10 us after release at slow and the CMFB-controlled loads were 23 % off there. It also left Gm2's gates held while X1 was still 0.3 V low. Fix: a follower of VCM (16 uA tail from IV1) drives both outputs through long-L switches until the load fast start ends at cycle 6. X1 is within 5 mV of VCM 3.5 us after release at slow.
 10. **Fixed loads 12 % low when the fast start ended.** The load fast-start leg was a short-L copy of the IV1 diode, whose ratio moves with the corner, and the load gate node then relaxed with a time constant near 2 us, so the fixed loads were still 1 % low and the controlled loads 3 to 5 % off 10 us after release at slow. Fix: the leg is a ten-finger copy of the VREF_N reference turned by a pMOS mirror, and the fixed-load reference has three fingers instead of one. A copy with the IV1 diode's own L was tried first and loaded IV1 so much that VB1 was 190 mV off when HOLD opened at slow.
 11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Not fixed; the wake rows meet their limits but not half of them (signoff/pending).
+12. **VB1 kicked before HOLD opened.** Switching the preset's tail and the new load fast start off at cycle 6 kicked IV1 and VREF_N while the VB1 fast start still followed them, and the held gates captured VB1 up to 37 mV low, so x1_swing rose from 0.19 to 0.25 % at slow. Fix: both end when PLATE_CM opens at cycle 9, after HOLD, 0.194 to 0.202 % at slow. The row still misses by 0.002 % at slow and at three crossings (signoff/pending).
+13. **gm1_fullscale read 9 to 17 % on the extracted cell.** The deck started asleep, its operating point failed, and the transient fallback's start-up step fell inside the fit. Fix: the gm1_range and gm1_thd decks start in the state just before cycle 0, which has an operating point, and store nothing before 6.5 us.
+
+## Layout of the first integrator
+
+1. **First DRC.** Via pads too small on 0.15 um devices (M1.d), single-track Metal4 spines too short (M4.d), a substrate-tie pin on the first source stub (M2.b, V2.b), and pMOS fingers more than 20 um from a well tie (LU.a). Fix: larger pads, a minimum spine length, the pin moved and ties above and below each group.
+2. **First LVS.** It refused the ideal wire-load capacitors, and the bent rppd resistors came out 1 to 4 % long, because extraction counts each bend as 2 w + 0.18 um. Fix: the wire loads are gone from the schematic, and the segment lengths allow for the bends.
+3. **Asymmetric held gates.** An extra VSS shield at the inner edge of each channel half gave 434 fF on one held gate and 544 fF on the other. Fix: removed, 386 and 387 fF.
+4. **Hand-placed plate switches** raised the held-gate offset in droop to -12 to -17 uV and the area. Fix: back to the rule placement.
 
 ## Second integrator
 
