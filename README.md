@@ -1,6 +1,6 @@
 # wisp-telemetry
 
-wisp-telemetry is a hard macro for IHP SG13G2 that digitises a power-management chip's rail and current-sense voltages. It is a second-order continuous-time Gm-C delta-sigma modulator with a 2 MHz clock and an 8 kHz band, built from sg13_lv devices for 1.08 to 1.32 V and -40 to 85 C. The macro sleeps between readings. The first Gm cell sees its input through a capacitive attenuator, and because the kit has no floating gates, the gate charge is set at every wake-up by hold switches that a SystemVerilog sequencer opens before the input plates are switched to the inputs.
+wisp-telemetry is a hard macro for IHP SG13G2 that digitises a power-management chip's rail and current-sense voltages. It is a second-order continuous-time Gm-C delta-sigma modulator with a 2 MHz clock and an 8 kHz band, built from sg13_lv devices for 1.08 to 1.32 V and -40 to 85 C. The macro sleeps between readings. The first Gm cell sees its input through a capacitive attenuator, and because the kit has no floating gates, the gate charge is set at every wake-up by hold switches that a SystemVerilog sequencer opens before the input plates are switched to the inputs. The sequencer's counter and registered controls sit on a switched rail behind a pMOS header, so that the macro leaks little while asleep.
 
 ## 1. Block diagram
 
@@ -12,7 +12,7 @@ The two fully differential integrators form a cascade with distributed feedback.
 VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC2               CLKC                │
                VB1 ─hold┘   CMFB1   └───┴─────────── YP, YN ─┴────────────────────────────────────┘
  IREF ─ bias (TRIM_GM1, TRIM_GM2, TRIM_DAC1, TRIM_DAC2) ─ tail, DAC, CMFB and replica currents, VCM
- CLK, EN ─ clock gate ─ sequencer ─ BIAS_ON, FAST_LOAD, FAST_VB, HOLD, PLATE_CM, PLATE_IN, RESET, VALID
+ CLK, EN ─ clock gate, synchroniser (VDD) ─ counter (VDDL behind header) ─ isolation ─ BIAS_ON, FAST_LOAD, FAST_VB, HOLD, PLATE_CM, PLATE_IN, RESET, VALID
 ```
 
 ## 2. Results
@@ -55,7 +55,7 @@ The macro has the following ports. Every pin is referred to VSS.
 | VCMI | in | Input common mode, 0.5 to 0.7 V, where the input plates sit while the gates are held |
 | IREF | in | 5 uA into the pin, from a source of 10 MOhm in parallel with 5 pF; shunted to VSS while asleep |
 | CLK | in | 2 MHz, may keep running while asleep |
-| EN | in | Asynchronous; high wakes the macro, low puts it to sleep at once |
+| EN | in | Asynchronous; high wakes the macro, low puts it to sleep at once. EN is the macro's only reset and must stay low while VDD ramps to 1.08 V |
 | TRIM_GM1, TRIM_GM2, TRIM_DAC1, TRIM_DAC2 [2:0] | in | Static; I = Inom (12 + code) / 16, default code 4 |
 | DOUT | out | Bitstream, changes after the rising CLK edge |
 | VALID | out | High from 43 cycles after the synchroniser (about 22.5 us after EN rises) until 2000 cycles (1 ms) after the hold switches open; low while asleep or waking |
@@ -64,39 +64,43 @@ A reading is valid for 1 ms after the hold switches open, because the held gate 
 
 ## 4. Set-up
 
-The project needs the following tools on the machine: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the following tools on the machine: ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog (with the libvvp that ngspice's d_cosim loads), Yosys with read_slang, KLayout, Magic and netgen, Python 3 with NumPy, pytest, gdstk and Matplotlib, and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do the set-up and the main work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Synthesises the sequencer, runs the whole modulator at typical from release with +200 mV DC and with a -6 dBFS 2 kHz sine, and writes the bitstreams to build/typ/ |
-| `make check` | Runs the tests of the scripts and `signoff run signoff/wisp.toml` (the CI command) |
+| `make typ` | Synthesises the sequencer, draws integ1, runs the whole modulator at typical from release with +200 mV DC (57 us) and with a -6 dBFS 2 kHz sine over one whole period after VALID (530 us), and writes both bitstreams to build/typ/ |
+| `make check` | Runs the tests of the scripts, then `signoff run` on signoff/integ1.toml and signoff/wisp.toml (the CI command) |
 
-`make bench B=gm1_thd C=slow` runs one bench at one corner. `bash .ci/run` installs what CI needs and calls `make check`.
+The other targets are listed below.
+
+| Command | What it does |
+|---|---|
+| `make bench B=gm1_thd C=slow` | One bench of signoff/wisp.toml at one corner |
+| `make layout` | Draws integ1 into build/layout/integ1.gds (layout/integ1.py) |
+| `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
+| `make model`, `make datasheet` | Not built yet (signoff/pending) |
+
+`bash .ci/run` installs what CI needs and calls `make check`.
 
 ## 5. Benches and CPU time
 
-The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlist. The whole-circuit decks include top/wisp.spice with every block as transistors and the sequencer as kit standard cells. The CPU times below are from the CI run of commit 6b84c23, one thread a run, as a benchmark that gates nothing.
+The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. Every bench that holds integ1 simulates its extracted netlist.
 
-| Bench | Runs | CPU time a run |
-|---|---|---|
-| mod_dc | 3 corners | 15 to 16 min |
-| wake | 3 corners, two macros a run | 25 to 29 min |
-| sleep | fast, 85 C | 1.8 min |
-| gm1_thd | 3 corners and 20 samples | 5 to 9 s |
-| gm1_noise | 3 corners | 1 to 3 s |
-| droop | slow and fast at 85 C | 3 s |
-| cmfb_stab | 3 corners | 1 to 2 s |
-| gm1_range | 3 corners | 3 to 5 s |
-| seq_tb | once | 1 s |
+The CPU times below are from the CI run named in section 2, one thread a run, as a benchmark that gates nothing.
 
-The whole CI run took 40 min on 8 cores (141 min of CPU), and the two planted faults took 12 min of it. A whole-circuit run takes 15 to 29 min on one thread, over the 6 min that the plan aims at. Most of that is the sequencer's 1100 transistors in kit standard cells, against 270 in the analog blocks.
+CPU_TABLE
 
 ## 6. Documents
+
+The documents are listed below.
 
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
 | doc/failures.md | Design failures met, with cause and fix |
+| doc/crossings.md | The block benches at the corner crossings, outside CI |
+| doc/integ1_layout.png | The drawn first integrator, written by layout/plot.py |
+| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py |
 | signoff/pending | Every open row and every part not built yet |
