@@ -17,32 +17,35 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure from the CI run of commit 6b84c23 (`bash .ci/run` in a fresh clone). "Schematic" means the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification calls extracted are still judged on the schematic. The first integrator's load currents were printed apart in that run and are judged under wake_bias from commit ab5381c on. Rows that are unmet or not built stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit 5cd25d8 (`bash .ci/run` in a fresh clone), in which the whole-macro benches simulated the extracted integ1. That run voided the wake bench, because its device probes (@n...[ids]) do not exist in the flat extracted netlist. From commit 190cc3f on, the whole-macro configuration simulates integ1's schematic again, and signoff/integ1.toml judges gm1_thd on the extracted cell. Commit e895e73 changed only the sleep enable of the first integrator's wake-up preset, after which sleep was run again. Rows that are unmet or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.514 | typical | schematic |
-| dc_mean | 0.50 ± 0.12 | 0.495 / 0.514 / 0.530 | slow / typical / fast | schematic |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 8.8 | slow | schematic |
-| wake_bias, bias lines at 10 us | ≤ 2 % | 0.007 | typical | schematic |
-| wake_bias, first-integrator controlled loads at 10 us | ≤ 2 % | 23 / 2.3 / 2.1, unmet | slow / typical / fast | schematic |
-| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -69.8 / -66.9 / -64.2 | slow / typical / fast | schematic |
-| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -66.7 | typical | schematic |
-| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 31.7 / 32.7 / 35.7 | slow / typical / fast | schematic, .noise |
-| droop over 1 ms, input-referred | ≤ 5 mV | 0.48 / 4.35 | slow 85 C / fast 85 C | schematic |
-| active_power | ≤ 100 uW | 60.5 | typical | schematic |
-| sleep_current | ≤ 0.5 uA | 0.91, unmet | fast 85 C | schematic |
-| cmfb1_phase_margin | ≥ 60° | 72.3 | fast (worst) | schematic |
-| cmfb2_phase_margin | ≥ 60° | 78.9 | fast (worst) | schematic |
-| sndr, -6 dBFS at 2 kHz | ≥ 58 dB | not built | | model |
-| sndr_stretch | ≥ 64 dB | not built | | model |
-| model_agreement | ≤ 0.01 | not built | | model |
+| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.492 | typical | extracted integ1, 5cd25d8 |
+| dc_mean | 0.50 ± 0.12 | 0.473 / 0.492 / 0.506 | slow / typical / fast | extracted integ1, 5cd25d8 |
+| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.014 | typical | extracted integ1, 5cd25d8 |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 8.4 to 9.0 / 5.6 to 5.8 / 0.4 to 0.7 | slow / typical / fast | extracted integ1, 5cd25d8, run voided by the load probes |
+| wake_bias, bias lines at 10 us | ≤ 2 % | 0.006 worst | every corner | extracted integ1, 5cd25d8, run voided by the load probes |
+| wake_bias, first-integrator tails and loads at 10 us | ≤ 2 % | 1.15 worst | slow | schematic, development run before e895e73 (preset ending at cycle 6) |
+| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1, integ1.toml |
+| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.15 | typical | extracted integ1, 5cd25d8 |
+| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 32.6 / 33.6 / 35.5 | slow / typical / fast | extracted integ1, .noise, 5cd25d8 |
+| droop over 1 ms, input-referred | ≤ 5 mV | 0.57 / 3.46 | slow 85 C / fast 85 C | extracted integ1, 5cd25d8 |
+| active_power | ≤ 100 uW | 64.4 | typical | extracted integ1, wake macro with its logic as transistors, 5cd25d8 |
+| sleep_current | ≤ 0.5 uA | 0.302 (always-on logic 0.180, header 0.004, analog 0.117) | fast 85 C | extracted integ1, `signoff sim` on e895e73 |
+| cmfb1_phase_margin | ≥ 60° | 74.3 / 73.2 / 71.0 | slow / typical / fast | extracted integ1, 5cd25d8 |
+| cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, 5cd25d8 |
+| sndr, sndr_stretch, model_agreement | ≥ 58 dB, ≥ 64 dB, ≤ 0.01 | not built | | model |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
 | flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
-| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 1.04 | fast (worst) | schematic |
-| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.19 | slow (worst) | schematic |
+| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.50 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, 5cd25d8 |
+| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.200, unmet / 0.032 / 0.176 | slow / typical / fast | extracted integ1, 5cd25d8 |
+| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 2.43 | typical | extracted integ1, 5cd25d8 |
+| trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.42 worst | every corner | schematic, 5cd25d8 |
+| logic_power_up (project), seq_power failures | 0 | 0 / 0, slow does not converge | typical / fast | transistors, 5cd25d8 |
+| vddl_droop (project) | ≤ 20 mV | 10.2 / 14.3 | typical / fast | transistors, 5cd25d8 |
 
-The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The drawn integ1 passes DRC (the kit's KLayout deck) and LVS (143 devices) in signoff/integ1.toml, on 636 × 589 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 3. Ports
 
@@ -88,9 +91,20 @@ The other targets are listed below.
 
 The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. Every bench that holds integ1 simulates its extracted netlist.
 
-The CPU times below are from the CI run named in section 2, one thread a run, as a benchmark that gates nothing.
+The times below gate nothing.
 
-CPU_TABLE
+| Bench | Runs | Wall time a run |
+|---|---|---|
+| wake | 3 corners, two macros a run | 43 to 49 min |
+| mod_dc | 3 corners | 11 to 12 min |
+| seq_power | 3 corners | 6 to 15 min |
+| sleep | fast, 85 C | 2.6 min |
+| gm1_thd | 3 corners and 20 samples | 15 to 20 s |
+| gm1_offset | 20 samples | 5 to 9 s |
+| droop, gm1_range, gm1_noise, cmfb_stab, trim | 3 corners each | 2 to 25 s |
+| seq_tb | once | 1 s |
+
+These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the run of commit 5cd25d8, with the extracted integ1 in every whole-macro bench. The whole CI run took 58 min (217 min of CPU), against the 30 min aimed at, and the wake bench at slow decides it. mod_dc runs its switched logic event-driven and still takes 11 min, over the 3 min aimed at; a development run of the same bench on the schematic took 4.5 min of CPU at typical. `make typ` was started on a clean clone of 5cd25d8: its DC run gave 0.492, and its sine run (530 us, extracted integ1) had not finished after 60 min, so no end-to-end time is recorded yet.
 
 ## 6. Documents
 
@@ -102,5 +116,5 @@ The documents are listed below.
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
 | doc/integ1_layout.png | The drawn first integrator, written by layout/plot.py |
-| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py |
+| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py from a development run of the wake deck on the schematic, before commit e895e73, when the preset still ended at cycle 6 |
 | signoff/pending | Every open row and every part not built yet |

@@ -11,6 +11,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 5. **Operating point of the sleeping macro.** At slow every stepping method failed, because the nodes that only leakage defines in sleep float at -40 C. Starting from a supply ramp without an operating point avoided it but measured charging current as sleep current (2.1 uA in the first integrator against 22 nA). Fix: a node shunt in the whole-circuit decks only (1 TOhm, 10 GOhm for the two-macro wake deck).
 6. **`make typ` stopped at the sine run.** `signoff sim` judges every run of mod_dc against the DC-mean rows, which a sine input misses by design, and exits non-zero. Fix: the target ignores that run's verdict, and bitmean.py, which writes the bitstream, fails on a missing or short record.
 7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 in the wake deck, whose first macro keeps its logic as transistors. The wake run at slow then took 37 min of CPU.
+8. **Wake bench voided on the extracted integ1.** The bench reads the first integrator's tail and load currents by device name (@n...[ids]), and the flat extracted netlist renames every device, so every wake run ended in errors. The planted DAC1 steering fault went uncaught in the same run, because the patch changes the schematic and the extracted netlist comes from the layout, which the fault did not redraw. Fix for now: the whole-macro configuration simulates integ1's schematic again (signoff/pending, extracted).
 
 ## Sequencer
 
@@ -58,7 +59,8 @@ Each entry is a failure met while the design was built: what failed, its cause a
 10. **Fixed loads 12 % low when the fast start ended.** The load fast-start leg was a short-L copy of the IV1 diode, whose ratio moves with the corner, and the load gate node then relaxed with a time constant near 2 us, so the fixed loads were still 1 % low and the controlled loads 3 to 5 % off 10 us after release at slow. Fix: the leg is a ten-finger copy of the VREF_N reference turned by a pMOS mirror, and the fixed-load reference has three fingers instead of one. A copy with the IV1 diode's own L was tried first and loaded IV1 so much that VB1 was 190 mV off when HOLD opened at slow.
 11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Not fixed; the wake rows meet their limits but not half of them (signoff/pending).
 12. **VB1 kicked before HOLD opened.** Switching the preset's tail and the new load fast start off at cycle 6 kicked IV1 and VREF_N while the VB1 fast start still followed them, and the held gates captured VB1 up to 37 mV low, so x1_swing rose from 0.19 to 0.25 % at slow. Fix: both end when PLATE_CM opens at cycle 9, after HOLD, 0.194 to 0.202 % at slow. The row still misses by 0.002 % at slow and at three crossings (signoff/pending).
-13. **gm1_fullscale read 9 to 17 % on the extracted cell.** The deck started asleep, its operating point failed, and the transient fallback's start-up step fell inside the fit. Fix: the gm1_range and gm1_thd decks start in the state just before cycle 0, which has an operating point, and store nothing before 6.5 us.
+13. **Preset legs leaking asleep.** PLATE_CM is high asleep as well, and with the preset and load fast start on PLATE_CM alone their legs drew 0.27 uA at fast, 85 C (sleep current 0.571 uA). Fix: they take PLATE_CM and BIAS_ON together, 0.302 uA.
+14. **gm1_fullscale read 9 to 17 % on the extracted cell.** The deck started asleep, its operating point failed, and the transient fallback's start-up step fell inside the fit. Fix: the gm1_range and gm1_thd decks start in the state just before cycle 0, which has an operating point, and store nothing before 6.5 us.
 
 ## Layout of the first integrator
 
