@@ -24,14 +24,13 @@ The table below gives each row with its figure from the CI run of commit 5cd25d8
 | dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.492 | typical | extracted integ1, 5cd25d8 |
 | dc_mean | 0.50 ± 0.12 | 0.473 / 0.492 / 0.506 | slow / typical / fast | extracted integ1, 5cd25d8 |
 | goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.014 | typical | extracted integ1, 5cd25d8 |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 8.4 to 9.0 / 5.6 to 5.8 / 0.4 to 0.7 | slow / typical / fast | extracted integ1, 5cd25d8, run voided by the load probes |
-| wake_bias, bias lines at 10 us | ≤ 2 % | 0.006 worst | every corner | extracted integ1, 5cd25d8, run voided by the load probes |
-| wake_bias, first-integrator tails and loads at 10 us | ≤ 2 % | 1.15 worst | slow | schematic, development run before e895e73 (preset ending at cycle 6) |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 10.5, unmet / 7.5 / 1.7 | slow / typical / fast | schematic, CI run of 190cc3f |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 6.6, unmet / 1.1 / 2.2, unmet | slow / typical / fast | schematic, CI run of 190cc3f; the bias lines alone 0.006 % |
 | gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1, integ1.toml |
 | gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.15 | typical | extracted integ1, 5cd25d8 |
 | gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 32.6 / 33.6 / 35.5 | slow / typical / fast | extracted integ1, .noise, 5cd25d8 |
 | droop over 1 ms, input-referred | ≤ 5 mV | 0.57 / 3.46 | slow 85 C / fast 85 C | extracted integ1, 5cd25d8 |
-| active_power | ≤ 100 uW | 64.4 | typical | extracted integ1, wake macro with its logic as transistors, 5cd25d8 |
+| active_power | ≤ 100 uW | 64.0 | typical | schematic, wake macro with its logic as transistors, CI run of 190cc3f |
 | sleep_current | ≤ 0.5 uA | 0.302 (always-on logic 0.180, header 0.004, analog 0.117) | fast 85 C | extracted integ1, `signoff sim` on e895e73 |
 | cmfb1_phase_margin | ≥ 60° | 74.3 / 73.2 / 71.0 | slow / typical / fast | extracted integ1, 5cd25d8 |
 | cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, 5cd25d8 |
