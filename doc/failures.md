@@ -57,8 +57,8 @@ Each entry is a failure met while the design was built: what failed, its cause a
 8. **Cascoded pair, rejected.** pMOS cascodes on the pair drains cut the swing error to 0.3 %, but the pair's sources follow the gate signal, so a fixed cascode gate pushed the pair into triode: THD -47 dBc, full-scale error 6.7 to 8.7 % and 6.1 mV droop at fast. Removed in favour of the neutralising capacitors.
 9. **X1 slew-limited at wake-up.** X1 starts at 0 V after sleep, and only the tails' excess over the fixed loads (about 4 uA into 2 x 23 pF) lifted it, so its common mode reached VCM about 10 us after release at slow and the CMFB-controlled loads were 23 % off there. It also left Gm2's gates held while X1 was still 0.3 V low. Fix: a follower of VCM (16 uA tail from IV1) drives both outputs through long-L switches until the load fast start ends at cycle 6. X1 is within 5 mV of VCM 3.5 us after release at slow.
 10. **Fixed loads 12 % low when the fast start ended.** The load fast-start leg was a short-L copy of the IV1 diode, whose ratio moves with the corner, and the load gate node then relaxed with a time constant near 2 us, so the fixed loads were still 1 % low and the controlled loads 3 to 5 % off 10 us after release at slow. Fix: the leg is a ten-finger copy of the VREF_N reference turned by a pMOS mirror, and the fixed-load reference has three fingers instead of one. A copy with the IV1 diode's own L was tried first and loaded IV1 so much that VB1 was 190 mV off when HOLD opened at slow.
-11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Not fixed; the wake rows meet their limits but not half of them (signoff/pending).
-12. **VB1 kicked before HOLD opened.** Switching the preset's tail and the new load fast start off at cycle 6 kicked IV1 and VREF_N while the VB1 fast start still followed them, and the held gates captured VB1 up to 37 mV low, so x1_swing rose from 0.19 to 0.25 % at slow. Fix: both end when PLATE_CM opens at cycle 9, after HOLD, 0.194 to 0.202 % at slow. The row still misses by 0.002 % at slow and at three crossings (signoff/pending).
+11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Not fixed; wake_cm and wake_bias stand in signoff/pending.
+12. **VB1 kicked before HOLD opened.** Switching the preset's tail and the new load fast start off at cycle 6 kicked IV1 and VREF_N while the VB1 fast start still followed them, and the held gates captured VB1 up to 37 mV low, so x1_swing rose from 0.19 to 0.25 % at slow. Fix: both end when PLATE_CM opens at cycle 9, after HOLD, 0.194 to 0.202 % at slow. The row still misses by 0.002 % at slow and at three crossings, and the later end cost the wake rows: in the CI run of 190cc3f X1's common mode was 10.5 mV off and the controlled loads 6.6 % at slow, 10 us after release (signoff/pending).
 13. **Preset legs leaking asleep.** PLATE_CM is high asleep as well, and with the preset and load fast start on PLATE_CM alone their legs drew 0.27 uA at fast, 85 C (sleep current 0.571 uA). Fix: they take PLATE_CM and BIAS_ON together, 0.302 uA.
 14. **gm1_fullscale read 9 to 17 % on the extracted cell.** The deck started asleep, its operating point failed, and the transient fallback's start-up step fell inside the fit. Fix: the gm1_range and gm1_thd decks start in the state just before cycle 0, which has an operating point, and store nothing before 6.5 us.
 
