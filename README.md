@@ -103,7 +103,7 @@ The times below gate nothing.
 | droop, gm1_range, gm1_noise, cmfb_stab, trim | 3 corners each | 2 to 25 s |
 | seq_tb | once | 1 s |
 
-These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the run of commit 5cd25d8, with the extracted integ1 in every whole-macro bench. The whole CI run took 58 min (217 min of CPU), against the 30 min aimed at, and the wake bench at slow decides it. mod_dc runs its switched logic event-driven and still takes 11 min, over the 3 min aimed at; a development run of the same bench on the schematic took 4.5 min of CPU at typical. `make typ` was started on a clean clone of 5cd25d8: its DC run gave 0.492, and its sine run (530 us, extracted integ1) had not finished after 60 min, so no end-to-end time is recorded yet.
+These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the run of commit 5cd25d8, with the extracted integ1 in every whole-macro bench. That CI run took 58 min (217 min of CPU). The run of commit 190cc3f, with integ1's schematic in the whole-macro benches, took 44 min (162 min of CPU). Both are over the 30 min aimed at, and the wake bench at slow decides them. mod_dc runs its switched logic event-driven and still takes 11 min, over the 3 min aimed at; a development run of the same bench on the schematic took 4.5 min of CPU at typical. `make typ` was started on a clean clone of 5cd25d8: its DC run gave 0.492, and its sine run (530 us, extracted integ1) had not finished after 60 min, so no end-to-end time is recorded yet.
 
 ## 6. Documents
 
