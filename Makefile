@@ -103,8 +103,8 @@ $(CROSSING_RUNS): crossing/%:
 test:
 	$(PYTHON) -m pytest -q
 
-# The drawn first integrator first, whose extracted netlist the
-# whole-macro configuration simulates
+# The drawn first integrator, then the whole macro, which still simulates
+# integ1's schematic (signoff/pending, extracted)
 signoff: seq layout
 	signoff run signoff/integ1.toml
 	signoff run $(CONFIG)
