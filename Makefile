@@ -17,7 +17,7 @@ CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp
 B          ?= mod_dc
 C          ?= typ
 
-.PHONY: all seq seq_tb typ bench check test signoff layout model datasheet clean
+.PHONY: all seq seq_tb typ bench check test signoff layout extract model datasheet clean
 
 all: seq
 
@@ -57,7 +57,7 @@ seq_tb: $(SEQ)/seq_always_on.v $(SEQ)/seq_switched.v
 # Whole modulator at typical, +200 mV DC and a -6 dBFS 2 kHz sine, switched
 # logic event-driven; bitstreams in build/typ. The sine run covers one whole
 # period after VALID and has its own configuration, which CI does not run.
-typ: seq layout
+typ: seq extract
 	@mkdir -p build/typ
 	signoff sim $(CONFIG) mod_dc --corner typ --out build/typ/dc
 	signoff sim benches/mod_sine.toml mod_sine --corner typ --out build/typ/sine
@@ -67,12 +67,17 @@ typ: seq layout
 	    --count 1000 --bits build/typ/bitstream_sine.txt
 	@echo "bitstreams: build/typ/bitstream_dc.txt (+200 mV DC), build/typ/bitstream_sine.txt (-6 dBFS, 2 kHz)"
 
-bench: seq layout
+bench: seq extract
 	signoff sim $(CONFIG) $(B) --corner $(C) --out build/bench/$(B)_$(C)
 
-# Drawn first integrator, build/layout/integ1.gds
+# Drawn first integrator, build/layout/integ1.gds, and its extraction with
+# the parallel fingers merged, which the whole-macro benches simulate
 layout:
 	$(PYTHON) layout/integ1.py
+
+extract: layout
+	signoff extract signoff/integ1.toml integ1
+	$(PYTHON) layout/merge_fingers.py build/extracted/integ1.spice --output build/layout/integ1_merged.spice
 
 model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
@@ -103,9 +108,8 @@ $(CROSSING_RUNS): crossing/%:
 test:
 	$(PYTHON) -m pytest -q
 
-# The drawn first integrator, then the whole macro, which still simulates
-# integ1's schematic (signoff/pending, extracted)
-signoff: seq layout
+# The drawn first integrator, then the whole macro on integ1's extraction
+signoff: seq extract
 	signoff run signoff/integ1.toml
 	signoff run $(CONFIG)
 

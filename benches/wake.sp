@@ -58,6 +58,44 @@ Xb       vddb 0 inpb innb vcmib irefb clkb enb
 +        t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
 +        doutb validb wisp_events
 
+* ---------------------------------------------------------------------------
+* Replica current probes
+* ---------------------------------------------------------------------------
+* The flat extracted netlist numbers its devices, so the first integrator's
+* tail and load currents are read from replicas of the schematic's devices.
+* Each replica sees copies of its device's terminal voltages, and the copies
+* draw nothing from the macro. Sizes must follow cells/integ1.spice.
+.subckt nmos_probe drain gate w=1u l=1u ng=1
+Edrain  d      0  drain 0  1
+Egate   g      0  gate  0  1
+Vsense  d      dm 0
+XM      dm     g  0     0  sg13_lv_nmos w={w} l={l} ng={ng}
+.ends nmos_probe
+
+.subckt pmos_probe drain gate source w=1u l=1u ng=1
+Esource s      0  source 0  1
+Edrain  d      0  drain  0  1
+Egate   g      0  gate   0  1
+Vsense  s      sm 0
+XM      d      g  sm     s  sg13_lv_pmos w={w} l={l} ng={ng}
+.ends pmos_probe
+
+* macro a
+Xprobe_a_xmtp  xa.xcore.xint1.src_p  xa.xcore.it1 vdda pmos_probe w=100u l=20u ng=4
+Xprobe_a_xmtn  xa.xcore.xint1.src_n  xa.xcore.it1 vdda pmos_probe w=100u l=20u ng=4
+Xprobe_a_xmlfp xa.xcore.xint1.load_p xa.xcore.xint1.vload  nmos_probe w=40u l=40u ng=5
+Xprobe_a_xmlfn xa.xcore.xint1.load_n xa.xcore.xint1.vload  nmos_probe w=40u l=40u ng=5
+Xprobe_a_xmlcp xa.xcore.xint1.load_p xa.xcore.xint1.vctrl  nmos_probe w=8u  l=20u ng=2
+Xprobe_a_xmlcn xa.xcore.xint1.load_n xa.xcore.xint1.vctrl  nmos_probe w=8u  l=20u ng=2
+
+* macro b
+Xprobe_b_xmtp  xb.xcore.xint1.src_p  xb.xcore.it1 vddb pmos_probe w=100u l=20u ng=4
+Xprobe_b_xmtn  xb.xcore.xint1.src_n  xb.xcore.it1 vddb pmos_probe w=100u l=20u ng=4
+Xprobe_b_xmlfp xb.xcore.xint1.load_p xb.xcore.xint1.vload  nmos_probe w=40u l=40u ng=5
+Xprobe_b_xmlfn xb.xcore.xint1.load_n xb.xcore.xint1.vload  nmos_probe w=40u l=40u ng=5
+Xprobe_b_xmlcp xb.xcore.xint1.load_p xb.xcore.xint1.vctrl  nmos_probe w=8u  l=20u ng=2
+Xprobe_b_xmlcn xb.xcore.xint1.load_n xb.xcore.xint1.vctrl  nmos_probe w=8u  l=20u ng=2
+
 * A 10 GOhm shunt on every node lets the sleep operating point of two macros
 * converge at the slow corner, where 1 TOhm did not. It draws about 0.1 uA a
 * macro, against about 50 uA running.
@@ -67,18 +105,19 @@ Xb       vddb 0 inpb innb vcmib irefb clkb enb
 * at IREF, 20 ns after EN at typical).
 .options reltol=1e-4
 
+* KLU took 223 s of CPU for the first 8 us of this deck at slow, against
+* 461 s with Sparse 1.3.
+.options klu
+
 .control
 set num_threads=1
 save v(vdda) v(xa.vddl) v(valida) v(xa.xcore.x1p) v(xa.xcore.x1n) v(xa.xcore.vcm) v(xa.xcore.xint1.vctrl) v(xa.xcore.hold) i(vdda) v(xa.xcore.xint1.gate_p) v(xa.xcore.xint1.gate_n) v(xa.xcore.xint1.vb1)
 + i(v.xa.xcore.vpit1) i(v.xa.xcore.vpit2) i(v.xa.xcore.vpid1) i(v.xa.xcore.vpid2) i(v.xa.xcore.vpic1) i(v.xa.xcore.vpic2) i(v.xa.xcore.vpiv1) i(v.xa.xcore.vpiv2)
 + v(vddb) v(validb) v(xb.xcore.x1p) v(xb.xcore.x1n) v(xb.xcore.vcm) v(xb.xcore.hold) i(vddb) v(xb.xcore.xint1.gate_p) v(xb.xcore.xint1.gate_n) v(xb.xcore.xint1.vb1)
 + i(v.xb.xcore.vpit1) i(v.xb.xcore.vpit2) i(v.xb.xcore.vpid1) i(v.xb.xcore.vpid2) i(v.xb.xcore.vpic1) i(v.xb.xcore.vpic2) i(v.xb.xcore.vpiv1) i(v.xb.xcore.vpiv2)
-+ @n.xa.xcore.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xa.xcore.xint1.xmlfn.nsg13_lv_nmos[ids]
-+ @n.xa.xcore.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xa.xcore.xint1.xmlcn.nsg13_lv_nmos[ids]
-+ @n.xb.xcore.xint1.xmlfp.nsg13_lv_nmos[ids] @n.xb.xcore.xint1.xmlfn.nsg13_lv_nmos[ids]
-+ @n.xb.xcore.xint1.xmlcp.nsg13_lv_nmos[ids] @n.xb.xcore.xint1.xmlcn.nsg13_lv_nmos[ids]
-+ @n.xa.xcore.xint1.xmtp.nsg13_lv_pmos[ids] @n.xa.xcore.xint1.xmtn.nsg13_lv_pmos[ids]
-+ @n.xb.xcore.xint1.xmtp.nsg13_lv_pmos[ids] @n.xb.xcore.xint1.xmtn.nsg13_lv_pmos[ids]
++ i(v.xprobe_a_xmtp.vsense) i(v.xprobe_a_xmtn.vsense) i(v.xprobe_a_xmlfp.vsense) i(v.xprobe_a_xmlfn.vsense)
++ i(v.xprobe_a_xmlcp.vsense) i(v.xprobe_a_xmlcn.vsense) i(v.xprobe_b_xmtp.vsense) i(v.xprobe_b_xmtn.vsense)
++ i(v.xprobe_b_xmlfp.vsense) i(v.xprobe_b_xmlfn.vsense) i(v.xprobe_b_xmlcp.vsense) i(v.xprobe_b_xmlcn.vsense)
 tran 1n 42u 0 5n
 
 let t10a = t_ena + 10u
@@ -115,7 +154,7 @@ foreach name a b
 
   * first-integrator tails and loads, both sides together
   unlet early final
-  let both = @n.x{$name}.xcore.xint1.xmtp.nsg13_lv_pmos[ids] + @n.x{$name}.xcore.xint1.xmtn.nsg13_lv_pmos[ids]
+  let both = i(v.xprobe_{$name}_xmtp.vsense) + i(v.xprobe_{$name}_xmtn.vsense)
   meas tran early find both at=$&t10
   meas tran final find both at=$&t40
   let error = abs(early / final - 1) * 100
@@ -124,7 +163,7 @@ foreach name a b
 
   foreach load xmlf xmlc
     unlet early final
-    let both = @n.x{$name}.xcore.xint1.{$load}p.nsg13_lv_nmos[ids] + @n.x{$name}.xcore.xint1.{$load}n.nsg13_lv_nmos[ids]
+    let both = i(v.xprobe_{$name}_{$load}p.vsense) + i(v.xprobe_{$name}_{$load}n.vsense)
     meas tran early find both at=$&t10
     meas tran final find both at=$&t40
     let error = abs(early / final - 1) * 100
@@ -164,8 +203,8 @@ echo "active_events_uw = $&power"
 
 * waveforms of macro a for the datasheet
 let x1_cm   = (v(xa.xcore.x1p) + v(xa.xcore.x1n)) / 2
-let fixed   = @n.xa.xcore.xint1.xmlfp.nsg13_lv_nmos[ids] + @n.xa.xcore.xint1.xmlfn.nsg13_lv_nmos[ids]
-let control = @n.xa.xcore.xint1.xmlcp.nsg13_lv_nmos[ids] + @n.xa.xcore.xint1.xmlcn.nsg13_lv_nmos[ids]
+let fixed   = i(v.xprobe_a_xmlfp.vsense) + i(v.xprobe_a_xmlfn.vsense)
+let control = i(v.xprobe_a_xmlcp.vsense) + i(v.xprobe_a_xmlcn.vsense)
 wrdata wake.txt x1_cm v(xa.xcore.vcm) fixed control v(xa.xcore.xint1.vctrl)
 .endc
 .end
