@@ -9,9 +9,6 @@
 .param t_en     = 1u
 .include macro_sources.spice
 
-* KLU took 15 % less CPU than Sparse 1.3 in mod_dc at typical, same mean
-.options klu
-
 XTOP   vdd 0 inp inn vcmi iref clk en
 +      t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
 +      dout valid wisp_events

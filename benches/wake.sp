@@ -105,10 +105,6 @@ Xprobe_b_xmlcn xb.xcore.xint1.load_n xb.xcore.xint1.vctrl  nmos_probe w=8u  l=20
 * at IREF, 20 ns after EN at typical).
 .options reltol=1e-4
 
-* KLU took 223 s of CPU for the first 8 us of this deck at slow, against
-* 461 s with Sparse 1.3.
-.options klu
-
 .control
 set num_threads=1
 save v(vdda) v(xa.vddl) v(valida) v(xa.xcore.x1p) v(xa.xcore.x1n) v(xa.xcore.vcm) v(xa.xcore.xint1.vctrl) v(xa.xcore.hold) i(vdda) v(xa.xcore.xint1.gate_p) v(xa.xcore.xint1.gate_n) v(xa.xcore.xint1.vb1)

@@ -155,15 +155,16 @@ XMLFN  LOAD_N     VLOAD      VSS  VSS  sg13_lv_nmos w=40u l=40u ng=5
 XMLCP  LOAD_P     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
 XMLCN  LOAD_N     VCTRL      VSS  VSS  sg13_lv_nmos w=8u l=20u ng=2
 
-* fixed-load reference, 3 x 1.02 uA from IT1
-* The fixed loads take slightly less than the tails, leaving the controlled
-* loads near their centre. Fingers of equal width keep the 5:3 ratio. The
-* loads sit close to saturation and lose about 2 % of that ratio, so the
-* reference is set 2 % above three fifths of the tail current. Three fingers
+* fixed-load reference, 3 x 0.96 uA from IT1
+* The fixed loads take slightly less than the tails, and the controlled loads
+* take the rest with ID1 (4.09 uA). Fingers of equal width keep the 5:3 ratio.
+* The reference is set so that the controlled loads carry four CMFB1 diode
+* currents with X1 at VCM. At 56.4 um the balance needed X1 5 mV above VCM at
+* slow, because the controlled loads then took 4.18 uA against 4 uA. Three fingers
 * rather than one settle the load gate node three times faster once the fast
 * start ends. With one, the fixed loads were still 1 % low 10 us after
 * release at slow.
-XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=56.4u l=20u ng=3
+XMLR   VLOAD      IT1        VDD  VDD  sg13_lv_pmos w=57.6u l=20u ng=3
 XMLD   VLOAD      VLOAD      VSS  VSS  sg13_lv_nmos w=24u l=40u ng=3
 XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
@@ -175,21 +176,47 @@ XMLDD  VLOAD      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * The leg and the preset below end when PLATE_CM opens at cycle 9, after
 * HOLD, because their kicks on VREF_N and IV1 at cycle 6 left the held gates
 * up to 37 mV low.
-XMFLN  FAST_L0    VREF_N     FAST_LS VSS sg13_lv_nmos w=20u l=4u ng=10
-XMFLS  FAST_LS    PRESET     VSS  VSS  sg13_lv_nmos w=2u l=0.13u
-XMFLD  FAST_L0    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
-XMFL0  FAST_L1    FAST_L0    VDD  VDD  sg13_lv_pmos w=10u l=1u ng=2
+XMFLN  FAST_LC    VREF_N     FAST_LS VSS sg13_lv_nmos w=20u l=4u ng=10
+* 10 um so that the leg loses under 1 % across the switch at slow
+XMFLS  FAST_LS    PRESET     VSS  VSS  sg13_lv_nmos w=10u l=0.13u ng=2
+
+* copy cascode, gate at two stacked reference diodes
+* The cascode holds the copy's drain near the reference diode's own voltage.
+* Uncascoded, the copy saw 0.9 V at fast and ran 13 % over ten reference
+* currents, so the fixed loads were 5.5 % high when the preset ended.
+XMFLC  FAST_L0    FAST_CB    FAST_LC VSS sg13_lv_nmos w=40u l=1u ng=10
+* one pMOS mirror finger, about 1.2 uA
+XMFLB  FAST_CB    FAST_L0    VDD  VDD  sg13_lv_pmos w=5u l=4u
+* The bias loop also rests with no current, and the leg stayed off at slow.
+* This weak pull-up, on only during the preset, starts it.
+XMFLU  FAST_CB    PRESETB    VDD  VDD  sg13_lv_pmos w=0.3u l=20u
+XMFLB1 FAST_CB    FAST_CB    FAST_CM VSS sg13_lv_nmos w=2u l=4u
+XMFLB2 FAST_CM    FAST_CM    FAST_LS VSS sg13_lv_nmos w=2u l=4u
+
+* mirror gates to VDD asleep
+* Off-state leakage of the wide source switch and the copy reached 6 nA at
+* fast and 85 C, and the pMOS mirror repeated it into FAST_L2.
+XMFLP  FAST_L0    BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u
+* The pMOS mirror is at L = 4 um, because at 1 um the copy's higher
+* source-drain voltage raised the fixed loads 7 % over their final value at
+* fast during the preset, and X1 was 15 mV low when it ended.
+XMFLD  FAST_L0    FAST_L0    VDD  VDD  sg13_lv_pmos w=40u l=4u ng=8
+XMFL0  FAST_L1    FAST_L0    VDD  VDD  sg13_lv_pmos w=40u l=4u ng=8
 * Both switches pass about 0.45 V, so they are long-L devices, whose lower
 * threshold keeps them on at slow.
 XMFL1  FAST_L1    PRESET     FAST_L2 VSS sg13_lv_nmos w=4u l=1u
 XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
 XMFL3  FAST_L2    PRESET     VLOAD VSS sg13_lv_nmos w=4u l=1u
 
-* cascode bias, 1 uA from IC1, load replica plus 0.11 V across the resistor
-* The loads get only 0.22 V, so that the cascodes stay saturated with X1 down
-* to 0.325 V. Loads near saturation cost less than a cascode in triode.
-XMNB0  VCASN      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
-XRNB   VCASN      VCASN_D    VSS  rppd w=0.5u l=210u
+* cascode bias, 1 uA from IC1, load replica plus 0.13 V across the resistor
+* The loads get only about 0.2 V at slow, so that the cascodes stay saturated
+* with X1 down to about 0.34 V. Loads near saturation cost less than a cascode
+* in triode, but every 10 mV taken from them adds about 0.02 % to the X1 swing
+* error at slow, so the resistor is 122 kOhm rather than 110 kOhm.
+* Two fingers of XMC0's width keep the finger ratio. With one 4 um finger the
+* current was 4 % lower at slow, and the X1 swing error rose by 0.02 %.
+XMNB0  VCASN      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u ng=2
+XRNB   VCASN      VCASN_D    VSS  rppd w=0.5u l=235u
 XMNB1  VCASN_D    VCASN_D    VSS  VSS  sg13_lv_nmos w=8u l=40u
 XMNBD  VCASN      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMNBE  VCASN_D    BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
@@ -198,22 +225,44 @@ XMNBE  VCASN_D    BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * CMFB1
 * ---------------------------------------------------------------------------
 
-* IC1 pin diode
-XMC0   IC1        IC1        VDD  VDD  sg13_lv_pmos w=8u l=8u
+* IC1 pin diode through a replica sense device
+* XMCR holds XMC0's drain at the tails' drain voltage, about 0.17 V below VDD
+* at slow and 0.66 V at fast. As a plain diode XMC0 left the tails 2.5 % low
+* at slow and 4.5 % high at fast, and X1's common mode moved with the error.
+XMC0   IC1_R      IC1        VDD  VDD  sg13_lv_pmos w=8u l=8u ng=4
 XMC0U  IC1        BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+* 80 um carries 2 uA at the density of a sense device at balance
+XMCR   IC1        VCM        IC1_R IC1_R sg13_lv_pmos w=80u l=2u ng=8
 
-* tails, 1 uA per pair, L 8 um for 0.2 V headroom at slow
-XMCTA  CM_SA      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
-XMCTB  CM_SB      IC1        VDD  VDD  sg13_lv_pmos w=4u l=8u
+* split tails, 0.5 uA each, one XMC0 finger
+XMCTA1 CM_SA1     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
+XMCTA2 CM_SA2     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
+XMCTB1 CM_SB1     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
+XMCTB2 CM_SB2     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
+
+* degeneration, 100 kOhm per pair
+* Each pair sees one output's swing of up to 100 mV, which steered the plain
+* weak-inversion pairs fully at slow, so the common-mode gain fell with the
+* bitstream and the controlled loads followed it by 5 to 9 %. The resistors
+* widen the linear range to about 100 mV and lower the CM loop crossover from
+* 180 to 100 kHz. They carry no current at balance, so the tails keep their
+* headroom.
+XRSA   CM_SA1     CM_SA2     VSS  rppd w=0.5u l=192u
+XRSB   CM_SB1     CM_SB2     VSS  rppd w=0.5u l=192u
 
 * sense pairs, weak inversion for headroom at X1 common mode 0.45 V
-XMSA1  VSS        X1P        CM_SA CM_SA sg13_lv_pmos w=20u l=2u ng=2
-XMSA2  VCTRL      VCM        CM_SA CM_SA sg13_lv_pmos w=20u l=2u ng=2
-XMSB1  VSS        X1N        CM_SB CM_SB sg13_lv_pmos w=20u l=2u ng=2
-XMSB2  VCTRL      VCM        CM_SB CM_SB sg13_lv_pmos w=20u l=2u ng=2
+XMSA1  VSS        X1P        CM_SA1 CM_SA1 sg13_lv_pmos w=20u l=2u ng=2
+XMSA2  VCTRL      VCM        CM_SA2 CM_SA2 sg13_lv_pmos w=20u l=2u ng=2
+XMSB1  VSS        X1N        CM_SB1 CM_SB1 sg13_lv_pmos w=20u l=2u ng=2
+XMSB2  VCTRL      VCM        CM_SB2 CM_SB2 sg13_lv_pmos w=20u l=2u ng=2
 
-* controlled-load diode, half a controlled load
-XMCD   VCTRL      VCTRL      VSS  VSS  sg13_lv_nmos w=4u l=20u
+* controlled-load diode, half a controlled load, cascoded like the loads
+* The cascode holds the diode's drain at the loads' drain voltage, so the 4:1
+* ratio holds at every corner. With the diode's drain at VCTRL the loads took
+* 4.7 % less than four diode currents at slow.
+XMCD   VCTRL_D    VCTRL      VSS  VSS  sg13_lv_nmos w=4u l=20u
+* one load-cascode finger, near the load cascodes' current density
+XMCDC  VCTRL      VCASN      VCTRL_D VSS sg13_lv_nmos w=10u l=4u
 XMCDD  VCTRL      BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------------------
@@ -230,8 +279,17 @@ XMPT0  PRE_S1     PRESETB    VDD  VDD  sg13_lv_pmos w=4u l=0.13u
 XMPT1  PRE_TAIL   IV1        PRE_S1 VDD sg13_lv_pmos w=16u l=2.5u ng=2
 
 * pair, wide for weak inversion, so the tail keeps 0.1 V at slow
-XMPI1  PRE_D1     VCM        PRE_TAIL PRE_TAIL sg13_lv_pmos w=40u l=1u ng=4
+XMPI1  PRE_D1     PRE_IN     PRE_TAIL PRE_TAIL sg13_lv_pmos w=40u l=1u ng=4
 XMPI2  PRE_OUT    PRE_OUT    PRE_TAIL PRE_TAIL sg13_lv_pmos w=40u l=1u ng=4
+
+* input switch and clamp
+* PLATE_CM opens the switch before PRESETB cuts the tail. With the gate on VCM
+* the pair's collapse pulled VCM 15 to 21 mV low through its 450 kOhm source,
+* and X1 followed it for several microseconds. The clamp then holds the
+* floating gate at VSS, because a kicked gate below VSS turned the switch back
+* on and VCM still fell 6 mV.
+XMPIS  VCM        PLATE_CM   PRE_IN VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMPID  PRE_IN     PLATE_CMB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * mirror
 XMPM1  PRE_D1     PRE_D1     VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2

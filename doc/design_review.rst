@@ -149,9 +149,10 @@ commit b8d1d12; the others are hand calculations from the plan.
      - A follower of VCM drives X1 until PLATE_CM opens, the load fast start
        is an exact finger ratio of IV1, and the fixed-load reference has
        three fingers
-     - wake at every corner, two release phases; the plot of X1's common
-       mode, the load currents and VCTRL (wake.png). Half of each limit is
-       not reached at slow (signoff/pending)
+     - wake at every corner, two release phases, on the extracted integ1;
+       the plot of X1's common mode, the load currents and VCTRL (wake.png).
+       CMFB1 was centred and linearised and the preset's kick on VCM removed
+       (doc/failures.md, first integrator, 15 to 19)
    * - T3
      - The stock flow puts switched cells on VDD
      - Risk

@@ -81,6 +81,7 @@ The other targets are listed below.
 |---|---|
 | `make bench B=gm1_thd C=slow` | One bench of signoff/wisp.toml at one corner |
 | `make layout` | Draws integ1 into build/layout/integ1.gds (layout/integ1.py) |
+| `make extract` | Extracts the drawn integ1 with `signoff extract` and merges its parallel fingers into build/layout/integ1_merged.spice, which the whole-macro configuration simulates |
 | `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
 | `make model`, `make datasheet` | Not built yet (signoff/pending) |
 
@@ -88,7 +89,7 @@ The other targets are listed below.
 
 ## 5. Benches and CPU time
 
-The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. The whole-macro configuration still simulates integ1's schematic, and signoff/integ1.toml simulates its extracted netlist.
+The benches are plain ngspice decks in benches/, except seq_tb, which runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
 
 The times below gate nothing.
 

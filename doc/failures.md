@@ -12,6 +12,9 @@ Each entry is a failure met while the design was built: what failed, its cause a
 6. **`make typ` stopped at the sine run.** `signoff sim` judges every run of mod_dc against the DC-mean rows, which a sine input misses by design, and exits non-zero. Fix: the target ignores that run's verdict, and bitmean.py, which writes the bitstream, fails on a missing or short record.
 7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 in the wake deck, whose first macro keeps its logic as transistors. The wake run at slow then took 37 min of CPU.
 8. **Wake bench voided on the extracted integ1.** The bench reads the first integrator's tail and load currents by device name (@n...[ids]), and the flat extracted netlist renames every device, so every wake run ended in errors. The planted DAC1 steering fault went uncaught in the same run, because the patch changes the schematic and the extracted netlist comes from the layout, which the fault did not redraw. Fix for now: the whole-macro configuration simulates integ1's schematic again (signoff/pending, extracted).
+9. **Wake currents on the extracted integ1.** Fix for item 8: the wake bench reads the tails and loads from replicas of the schematic's devices, driven by copies of their terminal voltages, which draw nothing from the macro. At slow the replicas agreed with the @n probes of the schematic within 0.1 % 13 us after release. The DAC1 steering fault now rebuilds the layout and its extraction (make extract), so the extracted netlist carries it.
+10. **Extracted integ1 doubled the whole-macro run time.** Magic writes every finger as its own device, 287 MOS against about 100 in the schematic, and the model evaluations decide the run time (25 of 28 s in a profiled run). mod_dc at typical took 557 s of CPU with KLU, and the wake bench at slow did not finish in 60 min. Fix: make extract merges fingers with the same nets, sizes and junctions into one device with m, and drops the 48 dummies whose four terminals share a net (layout/merge_fingers.py), 100 MOS. mod_dc at typical took 358 s with KLU, with a mean of 0.4925 against 0.4923 unmerged.
+11. **KLU in the wake deck.** KLU took 15 % less CPU than Sparse 1.3 in mod_dc at typical, but the first 8 us of the wake deck at slow on integ1's schematic had not finished after 2.5 h of CPU with KLU, against 461 s with Sparse 1.3, and with the merged extraction the slow run stopped at 0.6 us (timestep too small at macro a's clear_n). Fix: Sparse 1.3 in every whole-macro deck.
 
 ## Sequencer
 
@@ -57,10 +60,15 @@ Each entry is a failure met while the design was built: what failed, its cause a
 8. **Cascoded pair, rejected.** pMOS cascodes on the pair drains cut the swing error to 0.3 %, but the pair's sources follow the gate signal, so a fixed cascode gate pushed the pair into triode: THD -47 dBc, full-scale error 6.7 to 8.7 % and 6.1 mV droop at fast. Removed in favour of the neutralising capacitors.
 9. **X1 slew-limited at wake-up.** X1 starts at 0 V after sleep, and only the tails' excess over the fixed loads (about 4 uA into 2 x 23 pF) lifted it, so its common mode reached VCM about 10 us after release at slow and the CMFB-controlled loads were 23 % off there. It also left Gm2's gates held while X1 was still 0.3 V low. Fix: a follower of VCM (16 uA tail from IV1) drives both outputs through long-L switches until the load fast start ends at cycle 6. X1 is within 5 mV of VCM 3.5 us after release at slow.
 10. **Fixed loads 12 % low when the fast start ended.** The load fast-start leg was a short-L copy of the IV1 diode, whose ratio moves with the corner, and the load gate node then relaxed with a time constant near 2 us, so the fixed loads were still 1 % low and the controlled loads 3 to 5 % off 10 us after release at slow. Fix: the leg is a ten-finger copy of the VREF_N reference turned by a pMOS mirror, and the fixed-load reference has three fingers instead of one. A copy with the IV1 diode's own L was tried first and loaded IV1 so much that VB1 was 190 mV off when HOLD opened at slow.
-11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Not fixed; wake_cm and wake_bias stand in signoff/pending.
-12. **VB1 kicked before HOLD opened.** Switching the preset's tail and the new load fast start off at cycle 6 kicked IV1 and VREF_N while the VB1 fast start still followed them, and the held gates captured VB1 up to 37 mV low, so x1_swing rose from 0.19 to 0.25 % at slow. Fix: both end when PLATE_CM opens at cycle 9, after HOLD, 0.194 to 0.202 % at slow. The row still misses by 0.002 % at slow and at three crossings, and the later end cost the wake rows: in the CI run of 190cc3f X1's common mode was 10.5 mV off and the controlled loads 6.6 % at slow, 10 us after release (signoff/pending).
+11. **CMFB1 common-mode offset with the loop running.** With the modulator running, X1's common mode sits 7 to 8 mV above VCM at slow (0.4 to 1 mV at typical and fast), and the CMFB-controlled loads wander by about 2 % with the bitstream. The sense pairs run in weak inversion with about 0.18 V of tail headroom at slow, and each sees one output's swing of up to 100 mV, so they saturate and the common-mode gain falls with the signal. Two fixes failed: a dummy diode under the X1 side of each pair, which matched the drain voltages and changed nothing, and split tails with 25 kOhm of degeneration at four times the current, which halved the loop's crossover and left the tails in triode at slow, with the common mode 27 mV high. Fixed later by items 15 to 18.
+12. **VB1 kicked before HOLD opened.** Switching the preset's tail and the new load fast start off at cycle 6 kicked IV1 and VREF_N while the VB1 fast start still followed them, and the held gates captured VB1 up to 37 mV low, so x1_swing rose from 0.19 to 0.25 % at slow. Fix: both end when PLATE_CM opens at cycle 9, after HOLD, 0.194 to 0.202 % at slow. The row still misses by 0.002 % at slow and at three crossings, and the later end cost the wake rows: in the CI run of 190cc3f X1's common mode was 10.5 mV off and the controlled loads 6.6 % at slow, 10 us after release. Items 15 to 19 recover both.
 13. **Preset legs leaking asleep.** PLATE_CM is high asleep as well, and with the preset and load fast start on PLATE_CM alone their legs drew 0.27 uA at fast, 85 C (sleep current 0.571 uA). Fix: they take PLATE_CM and BIAS_ON together, 0.302 uA.
 14. **gm1_fullscale read 9 to 17 % on the extracted cell.** The deck started asleep, its operating point failed, and the transient fallback's start-up step fell inside the fit. Fix: the gm1_range and gm1_thd decks start in the state just before cycle 0, which has an operating point, and store nothing before 6.5 us.
+15. **CMFB1 balance off centre.** The IC1 diode sat at another source-drain voltage than the sense tails, and the controlled-load diode at VCTRL while the loads sat about 0.2 V lower, so with the modulator running X1 settled 9.5 mV above VCM at slow. Fix: a replica sense device under the IC1 diode, a cascoded controlled-load diode and the fixed-load reference at 57.6 um. The settled offset is 0.9 to 1.9 mV in a development deck.
+16. **Controlled loads following the bitstream.** With the loop centred, the weak-inversion sense pairs were still fully steered in cycles where X1 ramps 110 mV, and the loads moved 4.5 % peak to peak at slow. Fix: split sense tails with 100 kOhm of degeneration a pair, 1.3 to 1.8 %, at a CM loop crossover of about 100 kHz instead of 180 kHz. 200 kOhm (69 kHz) left X1 recovering too slowly at fast.
+17. **VCM pulled low when the preset ended.** The preset follower's input gate sat on VCM, and the collapse of its tail drew 15 to 21 mV from VCM's 450 kOhm source, so the controlled loads were still 3.5 % low 10 us after release at fast. Fix: PLATE_CM opens a small switch to that gate before the tail is cut, and a clamp holds the isolated gate at VSS, because a gate kicked below VSS turned the switch back on.
+18. **Load fast start 13 % high at fast.** The copy's drain sat at 0.9 V against its reference's 0.4 V. Fix: a cascode biased from two stacked reference diodes, with a weak pull-up during the preset, because the cascode's own bias loop rested at zero current at slow. A fast start mirrored from IT1 instead added 3840 um2 of gate to IT1, which then charged too slowly.
+19. **X1 swing error 0.23 % after the CMFB1 change.** With XMC0 split into 2 um fingers, the cascode-bias mirror's single 4 um finger took 4 % less current and the loads lost 10 mV of drain voltage. Fix: two 2 um fingers and 122 kOhm instead of 110 kOhm, 0.191 % at slow on the extracted core.
 
 ## Layout of the first integrator
 
