@@ -5,11 +5,15 @@
 .include ../build/seq/seq_switched.spice
 
 * Events, EN at the 50 % point. Rising CLK edges are at 0.1 us + k * 0.5 us.
-.param t_ramp    = 0.2u
-.param t_release = 4.22u
-.param t_early   = 14.0995u
-.param t_brief   = 23.22u
-.param t_again   = 24.27u
+.param t_ramp         = 0.2u
+.param t_release      = 4.22u
+.param t_early        = 14.0995u
+.param t_brief        = 23.22u
+.param t_again        = 24.27u
+.param t_release_fall = {t_release + 7.2805u}
+.param t_early_fall   = {t_early + 7.3005u}
+.param t_brief_fall   = {t_brief + 50.5n}
+.param t_again_fall   = {t_again + 7.2305u}
 
 * supply and inputs
 * The first run ramps VDD with EN low, which is the macro's only reset. The
@@ -18,13 +22,22 @@
 * clock edge with a step of 1e-21 s.
 .param powered = 0
 Vdd    vdd   0    pwl(0 {vdd * powered} {t_ramp} {vdd * powered} {t_ramp + 2u} {vdd})
-Vclk   clks  0    pulse(0 {vdd} 100n 1n 1n 249n 500n)
+
+* A corner at every quarter of each 1 ns CLK and EN edge caps the step near 0.1 ns, which Newton needs at slow.
+.param q = 0.25n
+Vclk   clks  0    pwl(0      0         {q}         {vdd/4}    {2*q}         {vdd/2}    {3*q}         {vdd*3/4}  {4*q}         {vdd}
++                     {250n} {vdd}     {250n + q}  {vdd*3/4}  {250n + 2*q}  {vdd/2}    {250n + 3*q}  {vdd/4}    {250n + 4*q}  0
++                     500n   0) r=0 td=100n
 Rclk   clks  clk  200
 Ven    ens   0    pwl(0 0
-+                     {t_release - 0.5n} 0 {t_release + 0.5n} {vdd} {t_release + 7.28u} {vdd} {t_release + 7.281u} 0
-+                     {t_early - 0.5n}   0 {t_early + 0.5n}   {vdd} {t_early + 7.3u}    {vdd} {t_early + 7.301u}   0
-+                     {t_brief - 0.5n}   0 {t_brief + 0.5n}   {vdd} {t_brief + 50n}     {vdd} {t_brief + 51n}      0
-+                     {t_again - 0.5n}   0 {t_again + 0.5n}   {vdd} {t_again + 7.23u}   {vdd} {t_again + 7.231u}   0)
++                     {t_release - 2*q} 0           {t_release - q} {vdd/4}         {t_release} {vdd/2}       {t_release + q} {vdd*3/4}     {t_release + 2*q} {vdd}
++                     {t_release_fall - 2*q} {vdd}  {t_release_fall - q} {vdd*3/4}  {t_release_fall} {vdd/2}  {t_release_fall + q} {vdd/4}  {t_release_fall + 2*q} 0
++                     {t_early - 2*q} 0             {t_early - q} {vdd/4}           {t_early} {vdd/2}         {t_early + q} {vdd*3/4}       {t_early + 2*q} {vdd}
++                     {t_early_fall - 2*q} {vdd}    {t_early_fall - q} {vdd*3/4}    {t_early_fall} {vdd/2}    {t_early_fall + q} {vdd/4}    {t_early_fall + 2*q} 0
++                     {t_brief - 2*q} 0             {t_brief - q} {vdd/4}           {t_brief} {vdd/2}         {t_brief + q} {vdd*3/4}       {t_brief + 2*q} {vdd}
++                     {t_brief_fall - 2*q} {vdd}    {t_brief_fall - q} {vdd*3/4}    {t_brief_fall} {vdd/2}    {t_brief_fall + q} {vdd/4}    {t_brief_fall + 2*q} 0
++                     {t_again - 2*q} 0             {t_again - q} {vdd/4}           {t_again} {vdd/2}         {t_again + q} {vdd*3/4}       {t_again + 2*q} {vdd}
++                     {t_again_fall - 2*q} {vdd}    {t_again_fall - q} {vdd*3/4}    {t_again_fall} {vdd/2}    {t_again_fall + q} {vdd/4}    {t_again_fall + 2*q} 0)
 Ren    ens   en   200
 
 * logic as in the top netlist

@@ -171,7 +171,7 @@ commit b8d1d12; the others are hand calculations from the plan.
      - EN low is the only reset and must stay low while VDD ramps; the
        README's port table says so
      - seq_tb from unknown flops with EN low; seq_power ramps VDD with EN
-       low (typical and fast; slow does not converge, signoff/pending)
+       low at every corner
    * - T6
      - The sleep budget left out the clock gate's switching
      - Margin

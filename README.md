@@ -17,34 +17,34 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit 5cd25d8 (`bash .ci/run` in a fresh clone), in which the whole-macro benches simulated the extracted integ1. That run voided the wake bench, because its device probes (@n...[ids]) do not exist in the flat extracted netlist. From commit 190cc3f on, the whole-macro configuration simulates integ1's schematic again, and signoff/integ1.toml judges gm1_thd on the extracted cell. Commit e895e73 changed only the sleep enable of the first integrator's wake-up preset, after which sleep was run again. Rows that are unmet or not built stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit 3b0279d (`bash .ci/run` in a fresh clone), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. That run ended SIGNOFF FAIL, because wake_cm and wake_bias had been taken off signoff/pending before it and missed. The commit after it puts them back and changes no circuit, only the seq_power deck and documents, and the three corners of seq_power were then run on their own with `signoff sim`. No CI run of that commit was made. Rows that are unmet or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.492 | typical | extracted integ1, 5cd25d8 |
-| dc_mean | 0.50 ± 0.12 | 0.473 / 0.492 / 0.506 | slow / typical / fast | extracted integ1, 5cd25d8 |
-| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.014 | typical | extracted integ1, 5cd25d8 |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 10.5, unmet / 7.5 / 1.7 | slow / typical / fast | schematic, CI run of 190cc3f |
-| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 6.6, unmet / 1.1 / 2.2, unmet | slow / typical / fast | schematic, CI run of 190cc3f; the bias lines alone 0.006 % |
-| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1, integ1.toml |
-| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.15 | typical | extracted integ1, 5cd25d8 |
-| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 32.6 / 33.6 / 35.5 | slow / typical / fast | extracted integ1, .noise, 5cd25d8 |
-| droop over 1 ms, input-referred | ≤ 5 mV | 0.57 / 3.46 | slow 85 C / fast 85 C | extracted integ1, 5cd25d8 |
-| active_power | ≤ 100 uW | 64.0 | typical | schematic, wake macro with its logic as transistors, CI run of 190cc3f |
-| sleep_current | ≤ 0.5 uA | 0.302 (always-on logic 0.180, header 0.004, analog 0.117) | fast 85 C | extracted integ1, `signoff sim` on e895e73 |
-| cmfb1_phase_margin | ≥ 60° | 74.3 / 73.2 / 71.0 | slow / typical / fast | extracted integ1, 5cd25d8 |
-| cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, 5cd25d8 |
+| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4926 | typical | extracted integ1, CI run of 3b0279d |
+| dc_mean | 0.50 ± 0.12 | 0.476 / 0.493 / 0.507 | slow / typical / fast | extracted integ1, CI run of 3b0279d |
+| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.017 | typical | extracted integ1, development runs of the same netlists |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 2.0 / 0.74 / no figure, unmet | slow / typical / fast | extracted integ1, CI run of 3b0279d; the fast run stopped at 33.6 us |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 1.33 / 2.32, unmet / no figure, unmet | slow / typical / fast | extracted integ1, CI run of 3b0279d; the controlled loads, which ripple with the bitstream |
+| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1, CI run of 3b0279d |
+| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.1 | typical | extracted integ1, CI run of 3b0279d |
+| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 33.2 / 33.5 / 35.4 | slow / typical / fast | extracted integ1, .noise, development run of 3b0279d's netlists |
+| droop over 1 ms, input-referred | ≤ 5 mV | 0.51 / 3.47 | slow 85 C / fast 85 C | extracted integ1, development run of 3b0279d's netlists |
+| active_power | ≤ 100 uW | 64.7 | typical | wake macro with its logic as transistors, CI run of 3b0279d |
+| sleep_current | ≤ 0.5 uA | 0.309 (always-on logic 0.180, header 0.004, analog 0.125) | fast 85 C | extracted integ1, CI run of 3b0279d |
+| cmfb1_phase_margin | ≥ 60° | 81.7 / 79.1 / 78.0 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
+| cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, same run |
 | sndr, sndr_stretch, model_agreement | ≥ 58 dB, ≥ 64 dB, ≤ 0.01 | not built | | model |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
 | flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
-| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.50 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, 5cd25d8 |
-| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.200, unmet / 0.032 / 0.176 | slow / typical / fast | extracted integ1, 5cd25d8 |
-| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 2.43 | typical | extracted integ1, 5cd25d8 |
-| trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.42 worst | every corner | schematic, 5cd25d8 |
-| logic_power_up (project), seq_power failures | 0 | 0 / 0, slow does not converge | typical / fast | transistors, 5cd25d8 |
-| vddl_droop (project) | ≤ 20 mV | 10.2 / 14.3 | typical / fast | transistors, 5cd25d8 |
+| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
+| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.191 / 0.029 / 0.197 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
+| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 3.86 | typical | extracted integ1, development run of 3b0279d's netlists |
+| trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.42 worst | every corner | schematic, development run of 3b0279d |
+| logic_power_up (project), seq_power failures | 0 | 0 / 0 / 0 | slow / typical / fast | transistors, `signoff sim` of the seq_power deck after 3b0279d |
+| vddl_droop (project) | ≤ 20 mV | 8.45 / 10.18 / 14.27 | slow / typical / fast | transistors, the same runs |
 
-The drawn integ1 passes DRC (the kit's KLayout deck) and LVS (143 devices) in signoff/integ1.toml, on 636 × 589 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The drawn integ1 passes DRC (the kit's KLayout deck) and LVS (143 devices) in signoff/integ1.toml, on 643 × 628 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 3. Ports
 
@@ -95,16 +95,16 @@ The times below gate nothing.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| wake | 3 corners, two macros a run | 43 to 49 min |
-| mod_dc | 3 corners | 11 to 12 min |
-| seq_power | 3 corners | 6 to 15 min |
-| sleep | fast, 85 C | 2.6 min |
-| gm1_thd | 3 corners and 20 samples | 15 to 20 s |
-| gm1_offset | 20 samples | 5 to 9 s |
+| wake | 3 corners, two macros a run | 47 and 51 min at typical and slow; fast stopped after 36 min |
+| mod_dc | 3 corners | 9.5 to 10 min |
+| seq_power | 3 corners | 13 to 17 min (CPU, the runs of the deck after 3b0279d) |
+| sleep | fast, 85 C | 2.5 min |
+| gm1_thd | 3 corners and 20 samples | 15 to 30 s |
+| gm1_offset | 20 samples | 5 to 10 s |
 | droop, gm1_range, gm1_noise, cmfb_stab, trim | 3 corners each | 2 to 25 s |
 | seq_tb | once | 1 s |
 
-These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the run of commit 5cd25d8, with the extracted integ1 in every whole-macro bench. That CI run took 58 min (217 min of CPU). The run of commit 190cc3f, with integ1's schematic in the whole-macro benches, took 44 min (162 min of CPU). Both are over the 30 min aimed at, and the wake bench at slow decides them. mod_dc runs its switched logic event-driven and still takes 11 min, over the 3 min aimed at; a development run of the same bench on the schematic took 4.5 min of CPU at typical. `make typ` was started on a clean clone of 5cd25d8: its DC run gave 0.492, and its sine run (530 us, extracted integ1) had not finished after 60 min, so no end-to-end time is recorded yet.
+These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the CI run of commit 3b0279d, which took 59 min (202 min of CPU) and ended SIGNOFF FAIL, as section 2 and signoff/pending describe. That is over the 30 min aimed at, and the wake bench decides it: its first macro keeps about 1100 logic transistors, whose model evaluations set the run time, and the extracted integ1 adds to it even with its fingers merged. mod_dc runs its switched logic event-driven and still takes about 9.5 min at typical on the shared machine, over the 3 min of CPU aimed at. `make typ` on a clean clone of commit ec2891f, with an empty HOME, took 68 min (61 min of CPU, sharing the machine with other runs), most of it the 530 us sine run on integ1's schematic, and ended with exit 0. Its DC run gave a mean of 0.4925.
 
 ## 6. Documents
 
@@ -116,5 +116,5 @@ The documents are listed below.
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
 | doc/integ1_layout.png | The drawn first integrator, written by layout/plot.py |
-| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py from a development run of the wake deck on the schematic, before commit e895e73, when the preset still ended at cycle 6 |
+| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in the CI run of commit 3b0279d, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |

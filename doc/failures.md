@@ -15,6 +15,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 9. **Wake currents on the extracted integ1.** Fix for item 8: the wake bench reads the tails and loads from replicas of the schematic's devices, driven by copies of their terminal voltages, which draw nothing from the macro. At slow the replicas agreed with the @n probes of the schematic within 0.1 % 13 us after release. The DAC1 steering fault now rebuilds the layout and its extraction (make extract), so the extracted netlist carries it.
 10. **Extracted integ1 doubled the whole-macro run time.** Magic writes every finger as its own device, 287 MOS against about 100 in the schematic, and the model evaluations decide the run time (25 of 28 s in a profiled run). mod_dc at typical took 557 s of CPU with KLU, and the wake bench at slow did not finish in 60 min. Fix: make extract merges fingers with the same nets, sizes and junctions into one device with m, and drops the 48 dummies whose four terminals share a net (layout/merge_fingers.py), 100 MOS. mod_dc at typical took 358 s with KLU, with a mean of 0.4925 against 0.4923 unmerged.
 11. **KLU in the wake deck.** KLU took 15 % less CPU than Sparse 1.3 in mod_dc at typical, but the first 8 us of the wake deck at slow on integ1's schematic had not finished after 2.5 h of CPU with KLU, against 461 s with Sparse 1.3, and with the merged extraction the slow run stopped at 0.6 us (timestep too small at macro a's clear_n). Fix: Sparse 1.3 in every whole-macro deck.
+12. **Wake at fast stopped at 33.6 us.** In the CI run of 3b0279d, with the extracted core and the new CMFB1, the wake deck at fast stopped with timestep too small at a rising clock edge, after both releases but before the final values, so neither wake row has a figure at fast. Not traced yet. seq_power at slow stopped in the same way (Sequencer, 7), and the quarter-edge corners that fixed it have not been tried in the wake deck. In signoff/pending.
 
 ## Sequencer
 
@@ -24,7 +25,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 4. **Sleep current, fixed.** The counter and registered controls moved to a switched rail VDDL behind a pMOS header, with the clock gate, synchroniser and isolation gates on VDD. The macro draws 0.30 uA asleep at fast, 85 C (always-on logic 0.18, header 0.004, analog 0.12 uA).
 5. **seq_power stopped during the VDDL ramp.** A 5 ns maximum step over the 60 ns ramp. Fix: TMAX 1 ns.
 6. **seq_power stopped at clock edges at typical and fast.** The shared reltol of 3e-4. Fix: reltol 1e-4 in the deck.
-7. **seq_power stops at slow.** Steps of 1e-21 s at clock or EN edges at -40 C, with a floating node in the clock gate 0.21 V above VDD in one dump. reltol, itl4, trapezoidal integration, maxord 1, KLU and looser abstol and vntol only moved the stop. Not fixed; in signoff/pending.
+7. **seq_power stops at slow.** A 0.3 ns step across the synchroniser's reset by EN's fall (11.5 us) left Newton unconverged. The PSP model limits no voltage, so the iterates ran to about 1e61 V and the model returned NaN, and ngspice retried every smaller step from that iterate down to 1e-21 s. The node 0.21 V above VDDL, between two off pMOS of a flop, was only a bystander. reltol, itl4, trapezoidal integration, maxord 1, KLU and looser abstol and vntol only moved the stop. Fix: a corner at every quarter of each 1 ns EN and CLK edge, which leaves the waveforms as they were and holds the step near 0.1 ns while gates switch. Slow runs through with no failure and 8.45 mV of droop.
 8. **VDDL droop 31 mV at fast** with a 15 pF MIM, about 0.4 pC drawn on each clock edge. Fix: about 29 pF of pMOS capacitors, which leak nine times less than nMOS ones and only while VDDL is up.
 9. **Release race.** The switched flops would be cleared and clocked by the same edge. Fix: a second clock gate, enabled by the second synchroniser stage, clocks the switched block, whose first edge then comes a whole clock after the clear is released.
 10. **Buffer on clear_n.** Yosys put a buffer between clear_n and its alias. Fix: clear_n is the register itself.
