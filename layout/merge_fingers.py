@@ -5,12 +5,27 @@
 """Magic writes every finger of a MOS as its own device. Fingers with the same
 nets and the same sizes and junctions become one device with m, and dummies
 with all four terminals on one net are dropped. Both steps leave the circuit
-exactly as it was, and every other line is copied unchanged."""
+electrically as it was, and every other line is copied unchanged. A merged
+device draws one mismatch sample, whose spread the kit scales by m."""
 import argparse
 import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def oriented(drain, source, params):
+    """Drain and source in name order, each junction kept with its own node."""
+    if drain <= source:
+        return drain, source, params
+    swapped = []
+    for word in params:
+        key, value = word.split("=", 1)
+        swapped.append(f"{SWAPPED.get(key.lower(), key)}={value}")
+    return source, drain, swapped
 
 
 def merge(lines):
@@ -32,7 +47,8 @@ def merge(lines):
         if drain == gate == source == bulk:
             dropped += 1
             continue
-        key = (model, tuple(sorted((drain, source))), gate, bulk, tuple(sorted(params)))
+        first, second, junctions = oriented(drain, source, params)
+        key = (model, first, second, gate, bulk, tuple(sorted(junctions)))
         if key in devices:
             devices[key][1] += 1
         else:

@@ -55,3 +55,27 @@ def test_garbled_inputs_fail(tmp_path):
     assert run(tmp_path, NETLIST.replace("pd=4u as=1p ps=4u w=2u l=2u", "pd=4u\n+ as=1p ps=4u w=2u l=2u"))[0] == 1
     assert run(tmp_path, NETLIST.replace(".subckt cell D G S VSS", ""))[0] == 1
     assert merge_fingers.main([str(tmp_path / "missing.spice"), "--output", str(tmp_path / "out")]) == 1
+
+
+def test_junctions_follow_their_node(tmp_path):
+    text = NETLIST.replace(
+        "X1 S G D VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u",
+        "X1 S G D VSS sg13_lv_nmos ad=2p pd=4u as=1p ps=4u")
+    text = text.replace(
+        "X2 D G S VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u",
+        "X2 D G S VSS sg13_lv_nmos ad=1p pd=4u as=2p ps=4u")
+    code, output = run(tmp_path, text)
+    mos = [line for line in output.read_text().splitlines() if "sg13_lv_nmos" in line]
+    assert code == 0
+    assert len(mos) == 3
+    merged = [line for line in mos if line.endswith("m=2")]
+    assert len(merged) == 1
+    words = merged[0].split()
+    params = dict(word.split("=") for word in words[6:])
+    assert {words[1]: params["ad"], words[3]: params["as"]} == {"S": "2p", "D": "1p"}
+
+    text = text.replace("X2 D G S VSS sg13_lv_nmos ad=1p pd=4u as=2p", "X2 D G S VSS sg13_lv_nmos ad=2p pd=4u as=1p")
+    code, output = run(tmp_path, text)
+    mos = [line for line in output.read_text().splitlines() if "sg13_lv_nmos" in line]
+    assert code == 0
+    assert len(mos) == 4
