@@ -35,7 +35,7 @@ The table below gives each row with its figure from the CI run of commit 3b0279d
 | cmfb1_phase_margin | ≥ 60° | 81.7 / 79.1 / 78.0 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
 | cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, same run |
 | sndr, sndr_stretch, model_agreement | ≥ 58 dB, ≥ 64 dB, ≤ 0.01 | not built | | model |
-| logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus, CI run of 3b0279d |
 | flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
 | gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
 | x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.191 / 0.029 / 0.197 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
@@ -44,7 +44,7 @@ The table below gives each row with its figure from the CI run of commit 3b0279d
 | logic_power_up (project), seq_power failures | 0 | 0 / 0 / 0 | slow / typical / fast | transistors, `signoff sim` of the seq_power deck after 3b0279d |
 | vddl_droop (project) | ≤ 20 mV | 8.45 / 10.18 / 14.27 | slow / typical / fast | transistors, the same runs |
 
-The drawn integ1 passes DRC (the kit's KLayout deck) and LVS (143 devices) in signoff/integ1.toml, on 643 × 628 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the CI run of 3b0279d, on 643 × 628 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 3. Ports
 
