@@ -115,6 +115,6 @@ The documents are listed below.
 | doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
-| doc/integ1_layout.png | The drawn first integrator, written by layout/plot.py |
+| doc/integ1_layout.png | The drawn first integrator of commit 3b0279d, written by layout/plot.py |
 | doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in the CI run of commit 3b0279d, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |
