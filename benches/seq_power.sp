@@ -23,12 +23,8 @@
 .param powered = 0
 Vdd    vdd   0    pwl(0 {vdd * powered} {t_ramp} {vdd * powered} {t_ramp + 2u} {vdd})
 
-* A corner at every quarter of each 1 ns CLK and EN edge caps the step near 0.1 ns, which Newton needs at slow.
-.param q = 0.25n
-Vclk   clks  0    pwl(0      0         {q}         {vdd/4}    {2*q}         {vdd/2}    {3*q}         {vdd*3/4}  {4*q}         {vdd}
-+                     {250n} {vdd}     {250n + q}  {vdd*3/4}  {250n + 2*q}  {vdd/2}    {250n + 3*q}  {vdd/4}    {250n + 4*q}  0
-+                     500n   0) r=0 td=100n
-Rclk   clks  clk  200
+* The clock has a corner at every quarter of each 1 ns edge, and so has EN.
+.include clock.spice
 Ven    ens   0    pwl(0 0
 +                     {t_release - 2*q} 0           {t_release - q} {vdd/4}         {t_release} {vdd/2}       {t_release + q} {vdd*3/4}     {t_release + 2*q} {vdd}
 +                     {t_release_fall - 2*q} {vdd}  {t_release_fall - q} {vdd*3/4}  {t_release_fall} {vdd/2}  {t_release_fall + q} {vdd/4}  {t_release_fall + 2*q} 0

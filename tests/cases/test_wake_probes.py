@@ -20,11 +20,11 @@ def instances(path, pattern):
 
 
 def test_every_probe_matches_its_device():
-    probes = instances("benches/wake.sp", r"Xprobe_[ab]_\w+")
+    probes = instances("benches/wake.spice", r"Xprobe_\w+")
     devices = instances("cells/integ1.spice", r"XM\w+")
-    assert len(probes) == 12
+    assert len(probes) == 6
     for name, (kind, params) in probes.items():
-        model, sizes = devices[name.split("_", 2)[2]]
+        model, sizes = devices[name.split("_", 1)[1]]
         assert kind.split("_")[0] == model.split("_")[-1]
         for key in ("w", "l"):
             assert params[key] == sizes[key], name
