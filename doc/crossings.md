@@ -85,3 +85,20 @@ The kicks were then moved past HOLD altogether: the preset and the load fast sta
 | droop.droop_mv              | ≤ 5 mV   | not run   | not run | **5.17**   | not run    | not run    |
 
 At the sign-off corners the same cell reads 0.194 to 0.202 % at slow, 0.022 to 0.030 % at typical and 0.144 to 0.177 % at fast. Three crossings still miss x1_swing and ff_low_hot still misses droop. Both stand in signoff/pending.
+
+### 4.4 After the CMFB1 rework at commit 3b0279d
+
+Every bench was run again at every crossing with `make -k -j1 crossings` at commit f8eacc5, whose cells are those of 3b0279d (the CMFB1 rework, the cascoded load fast start and the preset's input switch). The runs are still on integ1's schematic. The table gives the worst value of each bench.
+
+| Figure (schematic)          | Limit      | ss_hot    | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
+|-----------------------------|------------|-----------|---------|------------|------------|------------|
+| cmfb_stab.pm1_deg           | ≥ 60       | 80.5      | 80.2    | 77.2       | 79.4       | 81.7       |
+| cmfb_stab.pm2_deg           | ≥ 60       | 80.6      | 77.6    | 78.9       | 77.8       | 80.3       |
+| gm1_range.gm1_fs_err_pct    | ≤ 1.25 %   | 0.623     | 0.863   | 0.974      | 0.833      | 0.614      |
+| gm1_range.x1_swing_err_pct  | ≤ 0.2 %    | **0.670** | 0.124   | **0.528**  | 0.153      | **0.322**  |
+| gm1_thd.thd_dbc             | ≤ -62 dBc  | -68.19    | -65.59  | -64.27     | -65.84     | -68.24     |
+| gm1_noise.vn_uvrms          | ≤ 40 uVrms | 35.97     | 30.66   | 34.75      | 29.63      | 37.78      |
+| droop.droop_mv              | ≤ 5 mV     | 0.48      | 2.27    | **5.15**   | 0.68       | 3.09       |
+| trim.trim_err_pct           | ≤ 1 %      | 0.423     | 0.423   | 0.409      | 0.424      | 0.416      |
+
+The rework closes no crossing. x1_swing still misses at ss_hot, ff_low_hot and ff_rc_slow, now by more at ff_rc_slow, and droop still misses at ff_low_hot. Both stay in signoff/pending with these figures.

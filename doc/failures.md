@@ -15,7 +15,8 @@ Each entry is a failure met while the design was built: what failed, its cause a
 9. **Wake currents on the extracted integ1.** Fix for item 8: the wake bench reads the tails and loads from replicas of the schematic's devices, driven by copies of their terminal voltages, which draw nothing from the macro. At slow the replicas agreed with the @n probes of the schematic within 0.1 % 13 us after release. The DAC1 steering fault now rebuilds the layout and its extraction (make extract), so the extracted netlist carries it.
 10. **Extracted integ1 doubled the whole-macro run time.** Magic writes every finger as its own device, 287 MOS against about 100 in the schematic, and the model evaluations decide the run time (25 of 28 s in a profiled run). mod_dc at typical took 557 s of CPU with KLU, and the wake bench at slow did not finish in 60 min. Fix: make extract merges fingers with the same nets, sizes and junctions into one device with m, and drops the 48 dummies whose four terminals share a net (layout/merge_fingers.py), 100 MOS. mod_dc at typical took 358 s with KLU, with a mean of 0.4925 against 0.4923 unmerged.
 11. **KLU in the wake deck.** KLU took 15 % less CPU than Sparse 1.3 in mod_dc at typical, but the first 8 us of the wake deck at slow on integ1's schematic had not finished after 2.5 h of CPU with KLU, against 461 s with Sparse 1.3, and with the merged extraction the slow run stopped at 0.6 us (timestep too small at macro a's clear_n). Fix: Sparse 1.3 in every whole-macro deck.
-12. **Wake at fast stopped at 33.6 us.** In the CI run of 3b0279d, with the extracted core and the new CMFB1, the wake deck at fast stopped with timestep too small at a rising clock edge, after both releases but before the final values, so neither wake row has a figure at fast. Not traced yet. seq_power at slow stopped in the same way (Sequencer, 7), and the quarter-edge corners that fixed it have not been tried in the wake deck. In signoff/pending.
+12. **Wake at fast stopped at 33.6 us.** In the CI run of 3b0279d, with the extracted core and the new CMFB1, the wake deck at fast stopped with timestep too small at a rising clock edge, after both releases but before the final values, so neither wake row has a figure at fast. seq_power at slow stopped in the same way (Sequencer, 7). Fix: the wake bench takes the quarter-edge clock of seq_power and an EN edge in quarters, and runs each macro on its own (item 13). The fast run then went through, with 1.76 mV and 1.85 % as its worst wake figures.
+13. **Two macros in one wake run.** The two macros are released a quarter clock apart, so their edges fell at different times and each forced small steps on the other's devices. The first 10 us at typical took 600 s with both macros and 217 s with macro a alone (12,403 against 6,708 time points). Fix: benches/wake.py runs each macro in its own ngspice process, side by side, from decks around one shared body (benches/wake.spice). Every wake figure agreed with the joint run's within 0.002 (mV or %) at typical and slow. With up to eight runs sharing the machine, macro a took 19 to 22 min of wall time and macro b 8 to 9 min, against 47 to 51 min for the joint run in CI.
 
 ## Sequencer
 
