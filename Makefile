@@ -17,7 +17,7 @@ CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp
 B          ?= mod_dc
 C          ?= typ
 
-.PHONY: all seq seq_tb typ bench check test signoff layout extract model datasheet clean
+.PHONY: all seq seq_tb seq_flow seq_flow_spice typ bench check test signoff layout extract model datasheet clean
 
 all: seq
 
@@ -50,6 +50,27 @@ seq_tb: $(SEQ)/seq_always_on.v $(SEQ)/seq_switched.v
 	@vvp -n $(SEQ)/tb_gates.vvp > $(SEQ)/tb_gates.log && grep -q '^reset_unknowns = ' $(SEQ)/tb_gates.log
 	@grep '^FAIL' $(SEQ)/tb_rtl.log $(SEQ)/tb_gates.log | head -20 || true
 	@grep -h '^failures = \|^reset_unknowns = ' $(SEQ)/tb_rtl.log $(SEQ)/tb_gates.log
+
+# ---------------------------------------------------------------------------
+# Sequencer flow
+# ---------------------------------------------------------------------------
+# Both domains through the kit's stock OpenROAD flow, each as its own block
+# on its own supply, in build/flow; prints the worse figure of the two.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2
+
+seq_flow:
+	@bash flow/run.sh
+	@$(PYTHON) flow/figures.py build/flow
+
+# Routed netlists as SPICE subcircuits, with the same pins as build/seq
+seq_flow_spice: build/flow/seq_always_on.spice build/flow/seq_switched.spice
+
+build/flow/%.json: $(FLOW_RESULTS)/%/base/6_final.v flow/netlist.tcl
+	LIBERTY=$(LIBERTY) NETLIST=$< TOP=$* OUT=$@ yosys -q -c flow/netlist.tcl
+
+build/flow/%.spice: build/flow/%.json rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py $< --library $(STDCELL)/spice/sg13g2_stdcell.spice \
+	    --top $* --ports "$(PORTS_$*)" --output $@
 
 # ---------------------------------------------------------------------------
 # Simulation

@@ -157,7 +157,9 @@ commit b8d1d12; the others are hand calculations from the plan.
      - The stock flow puts switched cells on VDD
      - Risk
      - Two logic blocks, each through the flow with its own supply
-     - Not built yet: seq_flow stands in signoff/pending
+     - seq_flow: each block through the stock OpenROAD flow on its own
+       supply (flow/run.sh); the sleep bench once on the flow's netlists,
+       0.426 uA at fast, 85 C (README, logic flow)
    * - T4
      - The plan's capacitor values differ from the first cut's
      - Blocking

@@ -187,9 +187,11 @@ module sequencer_tb;
   // The comparator clock follows the gate
   bit settled;
 
+  // Judged 1 ns after the edge, so that an EN change in the edge's own time
+  // step counts as unsettled whichever of the two the simulator runs first
   always @(posedge clk) begin
-    settled = en_changed < clock_fell;
     #1;
+    settled = en_changed < clock_fell;
     if (settled && clk_comp !== en) begin
       failures++;
       $display("FAIL clock gate t=%0t: clk_comp=%b en=%b", $time, clk_comp, en);

@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------------------
+# fastroute.tcl  Global routing layers and capacity
+# ---------------------------------------------------------------------------
+# Each layer keeps 30 % of its capacity in reserve. With the tracks of
+# make_tracks.tcl this took routing on this kit to a third of its time.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

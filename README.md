@@ -82,6 +82,8 @@ The other targets are listed below.
 | `make bench B=gm1_thd C=slow` | One bench of signoff/wisp.toml at one corner |
 | `make layout` | Draws integ1 into build/layout/integ1.gds (layout/integ1.py) |
 | `make extract` | Extracts the drawn integ1 with `signoff extract` and merges its parallel fingers into build/layout/integ1_merged.spice, which the whole-macro configuration simulates |
+| `make seq_flow` | Both logic blocks through the kit's stock OpenROAD flow (flow/run.sh) into build/flow, then prints violations and the setup and hold slack at slow and fast |
+| `make seq_flow_spice` | The flow's final netlists of both blocks as SPICE subcircuits in build/flow |
 | `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
 | `make model`, `make datasheet` | Not built yet (signoff/pending) |
 
@@ -106,7 +108,22 @@ The times below gate nothing.
 
 These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the CI run of commit 3b0279d, which took 59 min (202 min of CPU) and ended SIGNOFF FAIL, as section 2 and signoff/pending describe. That is over the 30 min aimed at, and the wake bench decides it: its first macro keeps about 1100 logic transistors, whose model evaluations set the run time, and the extracted integ1 adds to it even with its fingers merged. mod_dc runs its switched logic event-driven and still takes about 9.5 min at typical on the shared machine, over the 3 min of CPU aimed at. `make typ` on a clean clone of commit ec2891f, with an empty HOME, took 68 min (61 min of CPU, sharing the machine with other runs), most of it the 530 us sine run on integ1's schematic, and ended with exit 0. Its DC run gave a mean of 0.4925.
 
-## 6. Documents
+## 6. Logic flow
+
+The sequencer's two blocks go through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) one after the other, each as its own block with its own supply: seq_switched on VDDL and seq_always_on on VDD. The pMOS header (cells/logic_power.spice) is a hand-written cell outside the flow. flow/config.mk holds the settings, flow/*.sdc the 500 ns clock, the port delays and a 5 % derate, and the flow repairs the slow and fast corners together. EN is asynchronous, so it has a 50 ns bound without clock latency and no hold check. Both blocks sit on a 115 x 115 um die with an 80 um core, because the platform's TopMetal straps need a core about 60 um wide.
+
+The violations figure adds the detailed router's violations and the DRC count of the kit's KLayout deck on the final GDS, over both blocks. The deck runs with its global density rules off: a lone block of this size cannot reach the Activ and GatPoly densities even with the flow's metal fill, and the chip's own fill is there to meet them. Block-level density is therefore not checked.
+
+The table below gives each block's figures from one run of `make seq_flow` on commit e366572 with the flow files added, which took 101 s of wall time on two cores. A second run on 569e4bb printed the same worst figures.
+
+| Block | Supply | Setup slack slow / fast (ns) | Hold slack slow / fast (ns) | Violations |
+|---|---|---|---|---|
+| seq_switched | VDDL | 478.69 / 479.49 | 0.369 / 0.153 | 0 |
+| seq_always_on | VDD | 29.40 / 29.76 | 0.305 / 0.128 | 0 |
+
+The always-on block's setup slack is that of the bound on EN. The self-checking testbench, run once by hand in Icarus on the two final gate-level netlists, reports no failure and no unknown output after reset. That run is not part of CI. The sleep bench, run once outside CI at fast, 85 C on the flow's netlists (`make seq_flow_spice`, then `signoff sim` of a copy of benches/sleep.sp whose top netlist includes them), drew 0.426 uA against 0.309 uA on the Yosys netlists (limit 0.5 uA). The always-on block's share rose from 0.180 to 0.297 uA, from the buffers that the flow puts on every port.
+
+## 7. Documents
 
 The documents are listed below.
 

@@ -32,6 +32,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 10. **Buffer on clear_n.** Yosys put a buffer between clear_n and its alias. Fix: clear_n is the register itself.
 11. **Icarus refused force on the joining nets** between the two modules in the testbench. Fix: the top declares them as wires.
 12. **The event-driven model stayed at time 0.** The Yosys netlist carries no timescale, so under Icarus's default of 1 s every event would round to zero. Fix: rtl/timescale.v is compiled ahead of it, and iverilog gets the top with -s, which also keeps the kit's other cells out of the model.
+10. **Testbench race at the clock gate.** On the flow's final netlists the testbench reported 12 clock-gate failures, each 1 ns after a rising edge at which EN had changed in the same time step (the releases at phase 0 and the sleeps that follow a whole number of cycles). The check decided at the edge whether EN had settled, so the result hung on which process the simulator ran first, and the flow's buffers only changed that order. Fix: the check decides 1 ns after the edge, and both the Yosys and the flow netlists then pass with no failure. The planted PLATE_IN fault is still caught (54 failures).
 
 ## Comparator
 
