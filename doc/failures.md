@@ -10,7 +10,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 4. **Load currents unsettled at 10 us.** The wake bench first judged only the eight bias lines, which settle to 0.007 %. Printed apart, the first integrator's CMFB-controlled loads were 23 % from their final current at slow, 2.3 % at typical and 2.1 % at fast, 3.5 us after RESET is released, with X1's common mode still 8.8 mV off at slow. The review counts the loads as bias currents, so the wake bench now judges them (and the tails) under bias_err_pct, The slew at wake-up behind it is fixed (First integrator, 9 and 10).
 5. **Operating point of the sleeping macro.** At slow every stepping method failed, because the nodes that only leakage defines in sleep float at -40 C. Starting from a supply ramp without an operating point avoided it but measured charging current as sleep current (2.1 uA in the first integrator against 22 nA). Fix: a node shunt in the whole-circuit decks only (1 TOhm, 10 GOhm for the two-macro wake deck).
 6. **`make typ` stopped at the sine run.** `signoff sim` judges every run of mod_dc against the DC-mean rows, which a sine input misses by design, and exits non-zero. Fix: the target ignores that run's verdict, and bitmean.py, which writes the bitstream, fails on a missing or short record.
-7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 in the wake deck, whose first macro keeps its logic as transistors. The wake run at slow then took 37 min of CPU.
+7. **Transistor-logic release stopped at IREF.** With the two logic domains and the header, a whole-macro release with its logic as transistors stopped 20 ns after EN rose at typical (timestep too small at IREF), while the same macro with its switched logic event-driven ran through. Fix: reltol = 1e-4 in the wake deck, whose first macro keeps its logic as transistors. The wake run at slow then took 37 min of CPU. With the quarter-edge EN of commit e366572, reltol 3e-4 still stopped macro a's release at slow (1.02 us, in the synchroniser's first flop), so the wake bench keeps 1e-4.
 8. **Wake bench voided on the extracted integ1.** The bench reads the first integrator's tail and load currents by device name (@n...[ids]), and the flat extracted netlist renames every device, so every wake run ended in errors. The planted DAC1 steering fault went uncaught in the same run, because the patch changes the schematic and the extracted netlist comes from the layout, which the fault did not redraw. Fix for now: the whole-macro configuration simulates integ1's schematic again (signoff/pending, extracted).
 9. **Wake currents on the extracted integ1.** Fix for item 8: the wake bench reads the tails and loads from replicas of the schematic's devices, driven by copies of their terminal voltages, which draw nothing from the macro. At slow the replicas agreed with the @n probes of the schematic within 0.1 % 13 us after release. The DAC1 steering fault now rebuilds the layout and its extraction (make extract), so the extracted netlist carries it.
 10. **Extracted integ1 doubled the whole-macro run time.** Magic writes every finger as its own device, 287 MOS against about 100 in the schematic, and the model evaluations decide the run time (25 of 28 s in a profiled run). mod_dc at typical took 557 s of CPU with KLU, and the wake bench at slow did not finish in 60 min. Fix: make extract merges fingers with the same nets, sizes and junctions into one device with m, and drops the 48 dummies whose four terminals share a net (layout/merge_fingers.py), 100 MOS. mod_dc at typical took 358 s with KLU, with a mean of 0.4925 against 0.4923 unmerged.
