@@ -100,9 +100,26 @@ extract: layout
 	signoff extract signoff/integ1.toml integ1
 	$(PYTHON) layout/merge_fingers.py build/extracted/integ1.spice --output build/layout/integ1_merged.spice
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+# ---------------------------------------------------------------------------
+# Behavioural model
+# ---------------------------------------------------------------------------
+# make model ARGS='--dc 0.2 --corner fast' runs the model at one corner, its
+# parameters extracted first from the block decks when missing or out of date.
+MODEL_CORNER = $(shell $(PYTHON) -c 'import argparse, sys; parser = argparse.ArgumentParser(add_help=False); \
+    parser.add_argument("--corner", default="typ"); print(parser.parse_known_args()[0].corner)' $(ARGS))
+MODEL_INPUTS := model/extract.py $(wildcard model/decks/*.sp) benches/gm1_noise.sp benches/clock.spice \
+    cells/bias.spice cells/integ1.spice cells/integ2.spice cells/comparator.spice
+
+model: build/model/params_$(MODEL_CORNER).json
+	$(PYTHON) model/run.py $(ARGS) --params $<
+
+build/model/params_%.json: $(MODEL_INPUTS)
+	@mkdir -p build/model
+	$(PYTHON) model/extract.py --corner $* --output $@
 
 # ---------------------------------------------------------------------------
 # Corner crossings

@@ -34,7 +34,8 @@ The table below gives each row with its figure from the CI run of commit 3b0279d
 | sleep_current | ≤ 0.5 uA | 0.309 (always-on logic 0.180, header 0.004, analog 0.125) | fast 85 C | extracted integ1, CI run of 3b0279d |
 | cmfb1_phase_margin | ≥ 60° | 81.7 / 79.1 / 78.0 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
 | cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, same run |
-| sndr, sndr_stretch, model_agreement | ≥ 58 dB, ≥ 64 dB, ≤ 0.01 | not built | | model |
+| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.5 / 65.4 / 63.2, not judged | slow / typical / fast | model, `make model` on parameters from the schematic block decks at commit e366572 with model/ added; the model bench is not wired into signoff yet |
+| model_agreement | ≤ 0.01 | not built | | model against whole-macro runs |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus, CI run of 3b0279d |
 | flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
 | gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
@@ -85,7 +86,8 @@ The other targets are listed below.
 | `make seq_flow` | Both logic blocks through the kit's stock OpenROAD flow (flow/run.sh) into build/flow, then prints violations and the setup and hold slack at slow and fast |
 | `make seq_flow_spice` | The flow's final netlists of both blocks as SPICE subcircuits in build/flow |
 | `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
-| `make model`, `make datasheet` | Not built yet (signoff/pending) |
+| `make model ARGS='--dc 0.2 --corner fast'` | Extracts the corner's model parameters from the block decks in model/decks when they are missing or out of date (about 2 min), then runs the behavioural model for 2^16 clocks at -6 dBFS and 2 kHz, and at a DC input with `--dc`, printing SNDR, the largest states and the mean, and writes the bitstreams to build/model/ (model/README.md) |
+| `make datasheet` | Not built yet (signoff/pending) |
 
 `bash .ci/run` installs what CI needs and calls `make check`.
 
