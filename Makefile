@@ -100,9 +100,18 @@ extract: layout
 	signoff extract signoff/integ1.toml integ1
 	$(PYTHON) layout/merge_fingers.py build/extracted/integ1.spice --output build/layout/integ1_merged.spice
 
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+# doc/datasheet.md and its plots from the last runs of make signoff, at HEAD.
+# SIGNOFF_RUN and COMMIT name another run's folder and commit; MODEL_BITS
+# adds the model's bitstream at -6 dBFS and typical.
+SIGNOFF_RUN ?= build/signoff
+COMMIT      ?= HEAD
+
 datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) doc/datasheet.py --run $(SIGNOFF_RUN)/wisp --layout-run $(SIGNOFF_RUN)/integ1 \
+	    --commit $(COMMIT) $(if $(MODEL_BITS),--model-bits $(MODEL_BITS))
 
 # ---------------------------------------------------------------------------
 # Behavioural model

@@ -87,7 +87,7 @@ The other targets are listed below.
 | `make seq_flow_spice` | The flow's final netlists of both blocks as SPICE subcircuits in build/flow |
 | `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
 | `make model ARGS='--dc 0.2 --corner fast'` | Extracts the corner's model parameters from the block decks in model/decks when they are missing or out of date (about 2 min), then runs the behavioural model for 2^16 clocks at -6 dBFS and 2 kHz, and at a DC input with `--dc`, printing SNDR, the largest states and the mean, and writes the bitstreams to build/model/ (model/README.md) |
-| `make datasheet` | Not built yet (signoff/pending) |
+| `make datasheet` | Writes doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `make check` run in build/signoff at HEAD; MODEL_BITS adds the model's bitstream spectrum, and SIGNOFF_RUN and COMMIT name another run (doc/datasheet.py) |
 
 `bash .ci/run` installs what CI needs and calls `make check`.
 
