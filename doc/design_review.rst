@@ -83,7 +83,10 @@ signoff/pending.
      - The first integrator swings 23 % beyond its plan at -6 dBFS
      - Margin
      - C1 about 21 pF per side, C2 rescaled
-     - The model, not built yet
+     - make model at -6 dBFS on parameters from the schematic block decks:
+       the largest X1 is 2.47 / 2.42 / 2.50 units (210 / 187 / 239 mV) and
+       the largest X2 2.97 / 2.55 / 3.52 units at typical, slow and fast.
+       The model bench that prints them in sign-off is not built yet
 
 2. Second review
 ----------------
