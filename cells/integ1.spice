@@ -240,15 +240,21 @@ XMCTA2 CM_SA2     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
 XMCTB1 CM_SB1     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
 XMCTB2 CM_SB2     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
 
-* degeneration, 100 kOhm per pair
+* degeneration, 500 kOhm per pair
 * Each pair sees one output's swing of up to 100 mV, which steered the plain
 * weak-inversion pairs fully at slow, so the common-mode gain fell with the
 * bitstream and the controlled loads followed it by 5 to 9 %. The resistors
-* widen the linear range to about 100 mV and lower the CM loop crossover from
-* 180 to 100 kHz. They carry no current at balance, so the tails keep their
-* headroom.
-XRSA   CM_SA1     CM_SA2     VSS  rppd w=0.5u l=192u
-XRSB   CM_SB1     CM_SB2     VSS  rppd w=0.5u l=192u
+* widen the linear range and carry no current at balance, so the tails keep
+* their headroom.
+* At 100 kOhm the pairs still steered most of their tails at a 75 mV swing,
+* and the VCM-side sources fell together by about 18 mV. Through the sense
+* gates this pulled VCM 2 mV low within a clock cycle, and the controlled
+* loads, which moved 0.8 % per mV of common-mode error, were 2.2 % high 10 us
+* after release at typical. At 500 kOhm the CM loop crosses over at 35 to
+* 48 kHz instead of about 100 kHz, and X1 settles about 1 mV further below
+* VCM at typical.
+XRSA   CM_SA1     CM_SA2     VSS  rppd w=0.5u l=960u
+XRSB   CM_SB1     CM_SB2     VSS  rppd w=0.5u l=960u
 
 * sense pairs, weak inversion for headroom at X1 common mode 0.45 V
 XMSA1  VSS        X1P        CM_SA1 CM_SA1 sg13_lv_pmos w=20u l=2u ng=2

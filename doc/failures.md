@@ -72,6 +72,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 17. **VCM pulled low when the preset ended.** The preset follower's input gate sat on VCM, and the collapse of its tail drew 15 to 21 mV from VCM's 450 kOhm source, so the controlled loads were still 3.5 % low 10 us after release at fast. Fix: PLATE_CM opens a small switch to that gate before the tail is cut, and a clamp holds the isolated gate at VSS, because a gate kicked below VSS turned the switch back on.
 18. **Load fast start 13 % high at fast.** The copy's drain sat at 0.9 V against its reference's 0.4 V. Fix: a cascode biased from two stacked reference diodes, with a weak pull-up during the preset, because the cascode's own bias loop rested at zero current at slow. A fast start mirrored from IT1 instead added 3840 um2 of gate to IT1, which then charged too slowly.
 19. **X1 swing error 0.23 % after the CMFB1 change.** With XMC0 split into 2 um fingers, the cascode-bias mirror's single 4 um finger took 4 % less current and the loads lost 10 mV of drain voltage. Fix: two 2 um fingers and 122 kOhm instead of 110 kOhm, 0.191 % at slow on the extracted core.
+20. **Controlled loads following the bitstream at typical (fourth attempt on the wake rows).** With 100 kOhm a pair, the sense pairs still steered most of their tails at a 75 mV swing of one output. Their VCM-side sources fell together by about 18 mV, the sense gates pulled VCM about 2 mV low within a cycle, and the controlled loads, which move about 0.8 % per mV of common-mode error, were 2.32 % off 10 us after release at typical (macro a, signoff sim of e366572). Fix: 500 kOhm a pair (rppd 0.5 x 960 um). The CM loop then crosses over at 35 to 48 kHz with 87 to 89 degrees of phase margin. In signoff sim runs of the wake bench on this change (extracted integ1) both wake rows are met at every corner, with worst figures of 4.0 mV and 1.78 % at slow, 2.1 mV and 0.33 % at typical, and 8.7 mV and 1.26 % at fast. The slower loop leaves the controlled loads still settling at slow and X1's common mode still recovering from the preset's end at fast, so half of each limit, which the first integrator was to keep in hand, is missed at slow and fast (signoff/pending, wake_margin).
 
 ## Layout of the first integrator
 
