@@ -53,6 +53,7 @@ COMMAND_SOURCES = {
     "seq_flow": "OpenROAD flow",
 }
 MODEL_BENCH = "model"
+MODEL_BITS = "bits_sine.txt"
 
 # Rows shown in section 4 rather than section 3
 WAKE_BENCHES = ("wake", "sleep", "droop")
@@ -757,7 +758,11 @@ def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, mode
     else:
         add(f"The spectrum of the behavioural model's bitstream at -6 dBFS, 2 kHz and typical is shown "
             f"below, from {figures['model']} bits at 2 MHz in `{model_bits}`. The dashed line marks the "
-            f"8 kHz band edge. This file is not part of either sign-off run.")
+            f"8 kHz band edge. " + (
+                "It is the model bench's bitstream at typical in the sign-off run, on parameters from "
+                "its block runs with the extracted integ1." if model_bits.endswith(
+                    os.path.join(MODEL_BENCH, "typ", MODEL_BITS)) else
+                "This file is not part of either sign-off run."))
         add("")
         add(f"![Model bitstream spectrum]({relative(plots['model'])})")
     add("")
@@ -850,15 +855,21 @@ def build(args):
         "layout": layout_size(args.layout_run),
     }
     plot_wake(wisp, plots["wake"])
-    if args.model_bits:
-        figures["model"] = plot_model(args.model_bits, plots["model"])
+    model_bits = args.model_bits
+    if model_bits is None:
+        # the model bench's own bitstream at typical, when the run has it
+        candidate = os.path.join(run_folder(args.run, MODEL_BENCH, "typ"), MODEL_BITS)
+        if os.path.exists(candidate):
+            model_bits = candidate
+    if model_bits:
+        figures["model"] = plot_model(model_bits, plots["model"])
     elif os.path.exists(plots["model"]):
         os.remove(plots["model"])
 
     output_folder = os.path.dirname(os.path.abspath(args.output))
     os.makedirs(output_folder, exist_ok=True)
     model_pending = dict(pending).get(MODEL_BENCH)
-    write_datasheet(args.output, project, wisp, integ1, readme, plots, args.model_bits, model_pending, figures)
+    write_datasheet(args.output, project, wisp, integ1, readme, plots, model_bits, model_pending, figures)
 
 
 def main(argv=None):
@@ -869,7 +880,8 @@ def main(argv=None):
     parser.add_argument("--commit", default="HEAD", help="commit that the runs were made at")
     parser.add_argument("--project", default=ROOT, help="git work tree of the project")
     parser.add_argument("--model-bits", metavar="FILE",
-                        help="the model's bitstream at -6 dBFS, 2 kHz and typical, one +1 or -1 a line at 2 MHz")
+                        help="the model's bitstream at -6 dBFS, 2 kHz and typical, one +1 or -1 a line at 2 MHz "
+                             "(default: the model bench's own at typical in the run, when it has one)")
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc", help="folder for the PNG plots")
     args = parser.parse_args(argv)

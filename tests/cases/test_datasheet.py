@@ -237,6 +237,27 @@ def test_model_bits_are_plotted(setup):
     assert "not in this edition" not in output.read_text()
 
 
+def test_model_bench_bits_of_the_run_are_plotted(setup):
+    tmp_path, project, output, arguments = setup
+    folder = tmp_path / "run" / "wisp" / "spec" / "model" / "typ"
+    folder.mkdir(parents=True)
+    rng = np.random.default_rng(4)
+    np.savetxt(folder / "bits_sine.txt", np.where(rng.random(4096) > 0.5, 1, -1), fmt="%+d")
+    assert datasheet.main(arguments) == 0
+    text = output.read_text()
+    assert (tmp_path / "sheet" / "datasheet_model_spectrum.png").exists()
+    assert "model bench's bitstream at typical in the sign-off run" in text
+
+
+def test_garbled_model_bench_bits_fail(setup, capsys):
+    tmp_path, project, output, arguments = setup
+    folder = tmp_path / "run" / "wisp" / "spec" / "model" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "bits_sine.txt").write_text("+1\n-1\n0.5\n" * 500)
+    assert datasheet.main(arguments) != 0
+    assert "bits_sine.txt" in capsys.readouterr().err
+
+
 def test_missing_table_fails(setup, capsys):
     tmp_path, project, output, arguments = setup
     (tmp_path / "run" / "wisp" / "spec" / "table.md").unlink()

@@ -24,8 +24,8 @@ The table below gives each row with its figure from the CI run of commit 3b0279d
 | dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4926 | typical | extracted integ1, CI run of 3b0279d |
 | dc_mean | 0.50 ± 0.12 | 0.476 / 0.493 / 0.507 | slow / typical / fast | extracted integ1, CI run of 3b0279d |
 | goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.017 | typical | extracted integ1, development runs of the same netlists |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 2.0 / 0.74 / no figure, unmet | slow / typical / fast | extracted integ1, CI run of 3b0279d; the fast run stopped at 33.6 us |
-| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 1.33 / 2.32, unmet / no figure, unmet | slow / typical / fast | extracted integ1, CI run of 3b0279d; the controlled loads, which ripple with the bitstream |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 4.0 / 2.1 / 8.7 | slow / typical / fast | extracted integ1, `signoff sim` of the wake bench at c6f066e, worst of the two macros |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 1.78 / 0.33 / 1.26 | slow / typical / fast | extracted integ1, the same runs; the CMFB-controlled loads are the worst line at each corner |
 | gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1, CI run of 3b0279d |
 | gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.1 | typical | extracted integ1, CI run of 3b0279d |
 | gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 33.2 / 33.5 / 35.4 | slow / typical / fast | extracted integ1, .noise, development run of 3b0279d's netlists |
@@ -34,8 +34,8 @@ The table below gives each row with its figure from the CI run of commit 3b0279d
 | sleep_current | ≤ 0.5 uA | 0.309 (always-on logic 0.180, header 0.004, analog 0.125) | fast 85 C | extracted integ1, CI run of 3b0279d |
 | cmfb1_phase_margin | ≥ 60° | 81.7 / 79.1 / 78.0 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
 | cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, same run |
-| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.5 / 65.4 / 63.2, not judged | slow / typical / fast | model, `make model` on parameters from the schematic block decks at commit e366572 with model/ added; the model bench is not wired into signoff yet |
-| model_agreement | ≤ 0.01 | not built | | model against whole-macro runs |
+| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.4 / 65.6 / 63.8 | slow / typical / fast | model, parameters from block runs on the extracted integ1, `signoff sim` runs of the model bench at the commit that adds it |
+| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.0043 / 0.0041 / 0.0043 | slow / typical / fast | model against the whole macro on the extracted integ1, the same runs |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus, CI run of 3b0279d |
 | flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
 | gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
@@ -101,6 +101,7 @@ The times below gate nothing.
 |---|---|---|
 | wake | 3 corners, two macros a run | 47 and 51 min at typical and slow; fast stopped after 36 min |
 | mod_dc | 3 corners | 9.5 to 10 min |
+| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 10.5 min at slow and fast (two benches at once), 16 min at typical beside other runs, in `signoff sim` runs of the commit that adds it; the three whole-macro runs take 28 to 46 min of CPU together |
 | seq_power | 3 corners | 13 to 17 min (CPU, the runs of the deck after 3b0279d) |
 | sleep | fast, 85 C | 2.5 min |
 | gm1_thd | 3 corners and 20 samples | 15 to 30 s |
@@ -135,5 +136,5 @@ The documents are listed below.
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
 | doc/integ1_layout.png | The drawn first integrator of commit 3b0279d, written by layout/plot.py |
-| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in the CI run of commit 3b0279d, on the extracted integ1 |
+| doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in a `signoff sim` run of the wake bench at slow on commit c6f066e, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |

@@ -36,7 +36,11 @@ The parameters come from these simulations.
 
 One extraction takes about 2 minutes on two cores at typical.
 
-## 3. Use
+## 3. The model bench
+
+In sign-off, the model bench (model/bench.py, a command of signoff/wisp.toml) runs at each corner. It extracts the parameters as above through signoff's header and netlist, which carry the extracted integ1, and runs the model for 2^16 clocks at -6 dBFS and 2 kHz, printing sndr_db and the largest states in units of each integrator's step (x1_max_units, x2_max_units). Beside the block decks it runs the whole macro from release, its switched logic event-driven, at -200, 0 and +200 mV DC (benches/mod_dc.sp with its input set, one single-thread ngspice run each). The model runs the same three inputs, and both means are state-corrected over the same window: 64 clocks from the first clock after VALID, which is VALID_ON - RESET_RELEASE = 32 clocks after the integrators are released (rtl/seq_switched.sv). mean_err_max is the worst |model - transistors| of the three. Nothing in the model is fitted to these runs.
+
+## 4. Use
 
 The commands are listed below. A run of 2^16 clocks takes about 1.5 s of CPU.
 
