@@ -152,7 +152,8 @@ $(CROSSING_RUNS): crossing/%:
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
-test:
+# The model bench's deck test inlines the synthesised netlists, so seq first
+test: seq
 	$(PYTHON) -m pytest -q
 
 # The drawn first integrator, then the whole macro on integ1's extraction
