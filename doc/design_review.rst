@@ -147,8 +147,9 @@ commit b8d1d12; the others are hand calculations from the plan.
        mod_sine and wake's second macro; every cell that drives an analog
        block stays transistors
      - top/seq_events.spice against the transistor netlist, every control
-       edge within 50 ps (one run, typical); mod_dc at typical both ways
-       (doc/failures.md); CPU times in the README
+       edge within 50 ps (one run, typical); mod_dc at typical both ways,
+       with equal means of 0.49264 and 1571 s against 609 s of CPU
+       (README, section 5); CPU times in the README
    * - T2
      - X1's common mode is slew-limited at wake-up, so the controlled loads
        are 23 % off 10 us after release at slow

@@ -93,7 +93,7 @@ The other targets are listed below.
 
 ## 5. Benches and CPU time
 
-The benches are plain ngspice decks in benches/, except two commands. seq_tb runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. wake (benches/wake.py) runs its two macros as two single-thread ngspice runs side by side, from decks that it writes around benches/wake.spice, because in one run each macro's edges forced small steps on the other's devices and the run took 2.8 times as long as macro a alone. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
+The benches are plain ngspice decks in benches/, except two commands. seq_tb runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. wake (benches/wake.py) runs its two macros as two single-thread ngspice runs side by side, from decks that it writes around benches/wake.spice, because in one run each macro's edges forced small steps on the other's devices and the run took 2.8 times as long as macro a alone. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. mod_dc was run once each way at typical, with `signoff sim` on copies of benches/mod_dc.sp at reltol 1e-4 that differ only in the macro, beside the CI run of commit 991a3e2 and at a lower priority than it: with the switched logic as transistors (`wisp`) the mean was 0.49264 after 1571 s of CPU, and event-driven (`wisp_events`) it was 0.49264 after 609 s. At the configuration's reltol of 3e-4, an earlier run with the logic as transistors stopped at 17.1 us (timestep too small at IREF). Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
 
 The times below gate nothing.
 

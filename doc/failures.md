@@ -17,6 +17,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 11. **KLU in the wake deck.** KLU took 15 % less CPU than Sparse 1.3 in mod_dc at typical, but the first 8 us of the wake deck at slow on integ1's schematic had not finished after 2.5 h of CPU with KLU, against 461 s with Sparse 1.3, and with the merged extraction the slow run stopped at 0.6 us (timestep too small at macro a's clear_n). Fix: Sparse 1.3 in every whole-macro deck.
 12. **Wake at fast stopped at 33.6 us.** In the CI run of 3b0279d, with the extracted core and the new CMFB1, the wake deck at fast stopped with timestep too small at a rising clock edge, after both releases but before the final values, so neither wake row has a figure at fast. seq_power at slow stopped in the same way (Sequencer, 7). Fix: the wake bench takes the quarter-edge clock of seq_power and an EN edge in quarters, and runs each macro on its own (item 13). The fast run then went through, with 1.76 mV and 1.85 % as its worst wake figures.
 13. **Two macros in one wake run.** The two macros are released a quarter clock apart, so their edges fell at different times and each forced small steps on the other's devices. The first 10 us at typical took 600 s with both macros and 217 s with macro a alone (12,403 against 6,708 time points). Fix: benches/wake.py runs each macro in its own ngspice process, side by side, from decks around one shared body (benches/wake.spice). Every wake figure agreed with the joint run's within 0.002 (mV or %) at typical and slow. With up to eight runs sharing the machine, macro a took 19 to 22 min of wall time and macro b 8 to 9 min, against 47 to 51 min for the joint run in CI.
+14. **The planted Rdeg fault went unread at slow.** In the CI run of 991a3e2 every row was met, but the planted fault rdeg_decimal_point was not caught: with integ1's Rdeg ten times its value, the model bench's whole-macro run at 0 V DC stopped at slow with timestep too small 9.1 us after the start, so the bench ended with an error and printed no SNDR at that corner (55.1 and 54.3 dB at typical and fast). The deck ran at the configuration's reltol of 3e-4; the same deck at 1e-4 ran through in 643 s of CPU. Fix: benches/mod_dc.sp, which the model bench's DC runs take as well, sets reltol 1e-4, like the wake and block decks. At typical, a `signoff sim` run of the deck at 1e-4 gave the same mean as the CI run at 3e-4, 0.49264.
 
 ## Sequencer
 
