@@ -105,13 +105,18 @@ extract: layout
 # ---------------------------------------------------------------------------
 # doc/datasheet.md and its plots from the last runs of make signoff, at HEAD.
 # SIGNOFF_RUN and COMMIT name another run's folder and commit; MODEL_BITS
-# adds the model's bitstream at -6 dBFS and typical.
+# adds the model's bitstream at -6 dBFS and typical; RUN_LABEL says what
+# made the runs (for example the CI run), for the first section.
 SIGNOFF_RUN ?= build/signoff
 COMMIT      ?= HEAD
+RUN_LABEL   ?=
+# passed through the environment, so that the shell never reads its text
+export RUN_LABEL
 
 datasheet:
 	$(PYTHON) doc/datasheet.py --run $(SIGNOFF_RUN)/wisp --layout-run $(SIGNOFF_RUN)/integ1 \
-	    --commit $(COMMIT) $(if $(MODEL_BITS),--model-bits $(MODEL_BITS))
+	    --commit $(COMMIT) $(if $(MODEL_BITS),--model-bits $(MODEL_BITS)) \
+	    $(if $(RUN_LABEL),--run-label "$$RUN_LABEL")
 
 # ---------------------------------------------------------------------------
 # Behavioural model

@@ -134,13 +134,31 @@ def _as_list(value):
 
 
 def load_pending(project):
+    return parse_pending(project.read("signoff/pending"))
+
+
+def parse_pending(text):
     pending = []
-    for line in project.read("signoff/pending").splitlines():
+    for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         key, _, reason = line.strip().partition(" ")
         pending.append((key, reason.strip()))
     return pending
+
+
+def project_items(pending):
+    """Pending rows under keys with no colon: the project's own open items."""
+    return [(key, reason) for key, reason in pending if ":" not in key]
+
+
+def shown_path(path):
+    """A run's path from its build/signoff folder on, as a clone of the project holds it."""
+    parts = os.path.normpath(path).split(os.sep)
+    for index in range(len(parts) - 1):
+        if parts[index:index + 2] == ["build", "signoff"]:
+            return os.path.join(*parts[index:])
+    return path
 
 
 def pending_reason(pending, name, row):
@@ -651,7 +669,8 @@ def command(run):
     return f"signoff run {run['config']}"
 
 
-def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, model_pending, figures):
+def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, model_pending, figures,
+                    open_items=(), run_label=None):
     out = []
     add = out.append
 
@@ -672,8 +691,9 @@ def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, mode
     add("")
     add(readme_section(readme, 1))
     add("")
+    made_in = f", in {run_label}" if run_label else ""
     add(f"Every figure in this edition comes from `{command(wisp)}` and `{command(integ1)}` at commit "
-        f"{project.short}. Section 7 gives both runs and their verdicts.")
+        f"{project.short}{made_in}. Section 7 gives both runs and their verdicts.")
     add("")
 
     # Ports
@@ -757,7 +777,7 @@ def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, mode
         add(missing)
     else:
         add(f"The spectrum of the behavioural model's bitstream at -6 dBFS, 2 kHz and typical is shown "
-            f"below, from {figures['model']} bits at 2 MHz in `{model_bits}`. The dashed line marks the "
+            f"below, from {figures['model']} bits at 2 MHz in `{shown_path(model_bits)}`. The dashed line marks the "
             f"8 kHz band edge. " + (
                 "It is the model bench's bitstream at typical in the sign-off run, on parameters from "
                 "its block runs with the extracted integ1." if model_bits.endswith(
@@ -797,7 +817,7 @@ def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, mode
     add("| Run | Configuration | Command | Commit | Verdict |")
     add("|---|---|---|---|---|")
     for run in (wisp, integ1):
-        add(f"| {run['folder']} | {run['config']} | `{command(run)}` | {project.commit} | "
+        add(f"| {shown_path(run['folder'])} | {run['config']} | `{command(run)}` | {project.commit} | "
             f"{run['report']['verdict']} |")
     add("")
     for run in (wisp, integ1):
@@ -829,6 +849,15 @@ def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, mode
     else:
         add("Every row is met.")
     add("")
+    if open_items:
+        add("The project's own open items, which no row of these runs judges, stood in signoff/pending "
+            "as below when this edition was written.")
+        add("")
+        add("| Item | Reason |")
+        add("|---|---|")
+        for key, reason in open_items:
+            add(f"| {key} | {reason.replace('|', '/')} |")
+        add("")
 
     with open(path, "w") as handle:
         handle.write("\n".join(out))
@@ -869,7 +898,15 @@ def build(args):
     output_folder = os.path.dirname(os.path.abspath(args.output))
     os.makedirs(output_folder, exist_ok=True)
     model_pending = dict(pending).get(MODEL_BENCH)
-    write_datasheet(args.output, project, wisp, integ1, readme, plots, model_bits, model_pending, figures)
+    # the open items as the edition is written, from the work tree, which may
+    # be ahead of the run's commit in documents alone
+    pending_file = os.path.join(project.folder, "signoff", "pending")
+    if not os.path.exists(pending_file):
+        raise DatasheetError(f"{pending_file} is missing")
+    with open(pending_file) as handle:
+        open_items = project_items(parse_pending(handle.read()))
+    write_datasheet(args.output, project, wisp, integ1, readme, plots, model_bits, model_pending, figures,
+                    open_items, args.run_label)
 
 
 def main(argv=None):
@@ -883,6 +920,7 @@ def main(argv=None):
                         help="the model's bitstream at -6 dBFS, 2 kHz and typical, one +1 or -1 a line at 2 MHz "
                              "(default: the model bench's own at typical in the run, when it has one)")
     parser.add_argument("--output", default="doc/datasheet.md")
+    parser.add_argument("--run-label", help="what made the runs, for section 1 (for example the CI run)")
     parser.add_argument("--plots", default="doc", help="folder for the PNG plots")
     args = parser.parse_args(argv)
     try:

@@ -86,11 +86,12 @@ signoff/pending.
      - C1 about 21 pF per side, C2 rescaled
      - The model bench at every corner prints the largest states at
        -6 dBFS (x1_max_units, x2_max_units), with parameters from block runs
-       on the extracted integ1. In `signoff sim` runs of the commit that
-       adds the bench, the largest X1 is 2.46 / 2.42 / 2.48 units and the
-       largest X2 2.85 / 2.51 / 3.36 units at typical, slow and fast
-       (make model on the schematic: 2.47 / 2.42 / 2.50 units of X1, 210 /
-       187 / 239 mV, inside the ±250 mV of x1_swing)
+       on the extracted integ1. In the CI run of commit 1e1c073, the
+       largest X1 is 2.46 / 2.42 / 2.48 units (205 / 184 / 232 mV) and the
+       largest X2 2.85 / 2.51 / 3.36 units (143 / 114 / 190 mV) at typical,
+       slow and fast, so X1 stays inside the ±250 mV over which x1_swing is
+       judged (make model on the schematic: 2.47 / 2.42 / 2.50 units of X1,
+       210 / 187 / 239 mV)
 
 2. Second review
 ----------------

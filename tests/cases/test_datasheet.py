@@ -298,3 +298,30 @@ def test_run_from_another_commit_fails(setup, capsys):
     assert datasheet.main(arguments) == 1
     assert "differ from commit" in capsys.readouterr().err
     assert datasheet.main(arguments + ["--commit", "HEAD~1"]) == 0
+
+
+def test_open_items_of_the_work_tree_are_listed(setup):
+    # Keys with a colon are sign-off rows and stay with their rows; the others
+    # are the project's own items, read from the work tree as the sheet is written.
+    tmp_path, project, output, arguments = setup
+    write(project / "signoff" / "pending",
+          f"wisp:spec:wake_cm   {WAKE_REASON}\nci_time   CI took 72 min against 30\n")
+    assert datasheet.main(arguments + ["--run-label", "the CI run"]) == 0
+    text = output.read_text()
+    assert "| ci_time | CI took 72 min against 30 |" in text
+    assert "| wisp:spec:wake_cm |" not in text
+    assert "at commit" in text and ", in the CI run. Section 7" in text
+
+
+def test_missing_pending_file_fails(setup, capsys):
+    tmp_path, project, output, arguments = setup
+    (project / "signoff" / "pending").unlink()
+    assert datasheet.main(arguments) != 0
+    assert "pending" in capsys.readouterr().err
+
+
+def test_run_folders_are_shown_from_build_signoff():
+    assert datasheet.shown_path("/tmp/clone/build/signoff/wisp") == "build/signoff/wisp"
+    assert datasheet.shown_path("/tmp/clone/build/signoff/wisp/spec/model/typ/bits_sine.txt") == \
+        "build/signoff/wisp/spec/model/typ/bits_sine.txt"
+    assert datasheet.shown_path("/data/run/wisp") == "/data/run/wisp"

@@ -17,35 +17,36 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit 3b0279d (`bash .ci/run` in a fresh clone), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. That run ended SIGNOFF FAIL, because wake_cm and wake_bias had been taken off signoff/pending before it and missed. The commit after it puts them back and changes no circuit, only the seq_power deck and documents, and the three corners of seq_power were then run on their own with `signoff sim`. No CI run of that commit was made. Rows that are unmet or not built stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit 1e1c073 (`bash .ci/run` in a fresh clone with an empty HOME), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The commit after it changes documents, the datasheet generator and its tests, and signoff/pending, and no circuit or bench. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4926 | typical | extracted integ1, CI run of 3b0279d |
-| dc_mean | 0.50 ± 0.12 | 0.476 / 0.493 / 0.507 | slow / typical / fast | extracted integ1, CI run of 3b0279d |
-| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.017 | typical | extracted integ1, development runs of the same netlists |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 4.0 / 2.1 / 8.7 | slow / typical / fast | extracted integ1, `signoff sim` of the wake bench at c6f066e, worst of the two macros |
-| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 1.78 / 0.33 / 1.26 | slow / typical / fast | extracted integ1, the same runs; the CMFB-controlled loads are the worst line at each corner |
-| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1, CI run of 3b0279d |
-| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.1 | typical | extracted integ1, CI run of 3b0279d |
-| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 33.2 / 33.5 / 35.4 | slow / typical / fast | extracted integ1, .noise, development run of 3b0279d's netlists |
-| droop over 1 ms, input-referred | ≤ 5 mV | 0.51 / 3.47 | slow 85 C / fast 85 C | extracted integ1, development run of 3b0279d's netlists |
-| active_power | ≤ 100 uW | 64.7 | typical | wake macro with its logic as transistors, CI run of 3b0279d |
-| sleep_current | ≤ 0.5 uA | 0.309 (always-on logic 0.180, header 0.004, analog 0.125) | fast 85 C | extracted integ1, CI run of 3b0279d |
-| cmfb1_phase_margin | ≥ 60° | 81.7 / 79.1 / 78.0 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
-| cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic, same run |
-| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.4 / 65.6 / 63.8 | slow / typical / fast | model, parameters from block runs on the extracted integ1, `signoff sim` runs of the model bench at the commit that adds it |
-| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.0043 / 0.0041 / 0.0043 | slow / typical / fast | model against the whole macro on the extracted integ1, the same runs |
-| logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus, CI run of 3b0279d |
-| flow_violations and slack rows | 0, ≥ 0 ns | not built | | OpenROAD |
-| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
-| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.191 / 0.029 / 0.197 | slow / typical / fast | extracted integ1, development run of 3b0279d's netlists |
-| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 3.86 | typical | extracted integ1, development run of 3b0279d's netlists |
-| trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.42 worst | every corner | schematic, development run of 3b0279d |
-| logic_power_up (project), seq_power failures | 0 | 0 / 0 / 0 | slow / typical / fast | transistors, `signoff sim` of the seq_power deck after 3b0279d |
-| vddl_droop (project) | ≤ 20 mV | 8.45 / 10.18 / 14.27 | slow / typical / fast | transistors, the same runs |
+| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4926 | typical | extracted integ1 |
+| dc_mean | 0.50 ± 0.12 | 0.477 / 0.493 / 0.506 | slow / typical / fast | extracted integ1 |
+| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.014 | typical | extracted integ1 |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 4.0 / 2.1 / 8.7 | slow / typical / fast | extracted integ1, worst of the two macros |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 1.78 / 0.33 / 1.26 | slow / typical / fast | extracted integ1; the CMFB-controlled loads are the worst line at each corner |
+| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1 |
+| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.1 | typical | extracted integ1 |
+| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 33.6 / 33.5 / 35.3 | slow / typical / fast | extracted integ1, .noise |
+| droop over 1 ms, input-referred | ≤ 5 mV | 0.51 / 3.50 | slow 85 C / fast 85 C | extracted integ1 |
+| active_power | ≤ 100 uW | 64.8 | typical | wake macro with its logic as transistors, extracted integ1 |
+| sleep_current | ≤ 0.5 uA | 0.309 (always-on logic 0.180, header 0.004, analog 0.125) | fast 85 C | extracted integ1 |
+| cmfb1_phase_margin | ≥ 60° | 88.9 / 87.2 / 88.7 | slow / typical / fast | extracted integ1 |
+| cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic |
+| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.4 / 65.6 / 63.8 | slow / typical / fast | model, parameters from block runs on the extracted integ1 |
+| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.0043 / 0.0041 / 0.0043 | slow / typical / fast | model against the whole macro on the extracted integ1 |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
+| flow_violations | 0 | 0 | both blocks | OpenROAD flow and the kit's KLayout deck |
+| flow setup and hold slack, 5 % derate | ≥ 0 ns | setup 29.40 / 29.76, hold 0.305 / 0.128 | slow / fast | OpenROAD flow, worst of both blocks |
+| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1 |
+| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.191 / 0.028 / 0.197 | slow / typical / fast | extracted integ1 |
+| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 2.73 | typical | extracted integ1 |
+| trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.424 / 0.424 / 0.413 | slow / typical / fast | schematic |
+| logic_power_up (project), seq_power failures | 0 | 0 / 0 / 0 | slow / typical / fast | transistors |
+| vddl_droop (project) | ≤ 20 mV | 8.45 / 10.18 / 14.27 | slow / typical / fast | transistors |
 
-The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the CI run of 3b0279d, on 643 × 628 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the CI run of 1e1c073, on 643 × 620 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 3. Ports
 
@@ -87,7 +88,7 @@ The other targets are listed below.
 | `make seq_flow_spice` | The flow's final netlists of both blocks as SPICE subcircuits in build/flow |
 | `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
 | `make model ARGS='--dc 0.2 --corner fast'` | Extracts the corner's model parameters from the block decks in model/decks when they are missing or out of date (about 2 min), then runs the behavioural model for 2^16 clocks at -6 dBFS and 2 kHz, and at a DC input with `--dc`, printing SNDR, the largest states and the mean, and writes the bitstreams to build/model/ (model/README.md) |
-| `make datasheet` | Writes doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `make check` run in build/signoff at HEAD; MODEL_BITS adds the model's bitstream spectrum, and SIGNOFF_RUN and COMMIT name another run (doc/datasheet.py) |
+| `make datasheet` | Writes doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `make check` run in build/signoff at HEAD; MODEL_BITS gives another model bitstream for the spectrum, SIGNOFF_RUN and COMMIT name another run, and RUN_LABEL says what made the run (doc/datasheet.py) |
 
 `bash .ci/run` installs what CI needs and calls `make check`.
 
@@ -95,21 +96,22 @@ The other targets are listed below.
 
 The benches are plain ngspice decks in benches/, except two commands. seq_tb runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. wake (benches/wake.py) runs its two macros as two single-thread ngspice runs side by side, from decks that it writes around benches/wake.spice, because in one run each macro's edges forced small steps on the other's devices and the run took 2.8 times as long as macro a alone. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. mod_dc was run once each way at typical, with `signoff sim` on copies of benches/mod_dc.sp at reltol 1e-4 that differ only in the macro, beside the CI run of commit 991a3e2 and at a lower priority than it: with the switched logic as transistors (`wisp`) the mean was 0.49264 after 1571 s of CPU, and event-driven (`wisp_events`) it was 0.49264 after 609 s. At the configuration's reltol of 3e-4, an earlier run with the logic as transistors stopped at 17.1 us (timestep too small at IREF). Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
 
-The times below gate nothing.
+The times below gate nothing. They come from the CI run of commit 1e1c073, read off the file times of each run's folder, because the runs are single-thread ngspice processes on 8 cores shared by more than eight of them at once, so a wall time there is up to twice its CPU time. Only the model bench prints its own CPU time.
 
-| Bench | Runs | Wall time a run |
-|---|---|---|
-| wake | 3 corners, two macros a run | 47 and 51 min at typical and slow; fast stopped after 36 min |
-| mod_dc | 3 corners | 9.5 to 10 min |
-| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 10.5 min at slow and fast (two benches at once), 16 min at typical beside other runs, in `signoff sim` runs of the commit that adds it; the three whole-macro runs take 28 to 46 min of CPU together |
-| seq_power | 3 corners | 13 to 17 min (CPU, the runs of the deck after 3b0279d) |
-| sleep | fast, 85 C | 2.5 min |
-| gm1_thd | 3 corners and 20 samples | 15 to 30 s |
-| gm1_offset | 20 samples | 5 to 10 s |
-| droop, gm1_range, gm1_noise, cmfb_stab, trim | 3 corners each | 2 to 25 s |
-| seq_tb | once | 1 s |
+| Bench | Runs | Wall time a run in CI | CPU time |
+|---|---|---|---|
+| wake | 3 corners, two macros a run | 32 to 34 min | not printed |
+| mod_dc | 3 corners, and typical again under the planted fault dac1_steering_swapped | 19 to 21 min | not printed; 609 s at typical in the `signoff sim` run of section 5's comparison |
+| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 17 to 22 min; 11 to 13 min under the fault | block runs 191 to 196 s, the three whole-macro runs 2095 to 2267 s together (2012 to 2108 s under the fault) |
+| seq_power | 3 corners | 18 to 22 min | not printed |
+| sleep | fast, 85 C | 4.4 min | not printed |
+| seq_flow | once | 4.5 min | not printed |
+| gm1_thd | 3 corners and 20 samples | 9 to 18 s | not printed |
+| gm1_offset | 20 samples | 5 to 9 s | not printed |
+| droop, gm1_range, gm1_noise, cmfb_stab, trim | 3 corners each | 1 to 18 s | not printed |
+| seq_tb | once, and again under the planted fault plate_in_before_hold | under 1 s | not printed |
 
-These are wall times of single-thread runs on 8 cores shared by up to eight runs, in the CI run of commit 3b0279d, which took 59 min (202 min of CPU) and ended SIGNOFF FAIL, as section 2 and signoff/pending describe. That is over the 30 min aimed at, and the wake bench decides it: its first macro keeps about 1100 logic transistors, whose model evaluations set the run time, and the extracted integ1 adds to it even with its fingers merged. mod_dc runs its switched logic event-driven and still takes about 9.5 min at typical on the shared machine, over the 3 min of CPU aimed at. `make typ` on a clean clone of commit ec2891f, with an empty HOME, took 68 min (61 min of CPU, sharing the machine with other runs), most of it the 530 us sine run on integ1's schematic, and ended with exit 0. Its DC run gave a mean of 0.4925.
+The whole CI run took 72 min of wall time and 429 min of CPU (`/usr/bin/time -v` around `bash .ci/run`) and ended SIGNOFF PASS for both configurations. That is over the 30 min aimed at, and at 429 min of CPU no schedule on 8 cores could end under 54 min (signoff/pending, ci_time). The CI run of the commit before, 991a3e2, took 56 min and 315 min of CPU; its mod_dc and model runs used reltol 3e-4, which stopped the planted Rdeg fault's whole-macro run at slow (doc/failures.md, whole circuit, 14). Each whole-macro run takes 10 to 12 min of CPU at reltol 1e-4, over the 3 min aimed at, and the wake bench's first macro keeps about 1100 logic transistors, as review finding T7 asks, whose model evaluations set its run time. `make typ` on a clean clone of commit ec2891f, with an empty HOME, took 68 min (61 min of CPU, sharing the machine with other runs), most of it the 530 us sine run on integ1's schematic, and ended with exit 0. Its DC run gave a mean of 0.4925.
 
 ## 6. Logic flow
 
@@ -135,6 +137,7 @@ The documents are listed below.
 | doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
+| doc/datasheet.md | The datasheet, written by doc/datasheet.py (`make datasheet`) from the CI run of commit 1e1c073, with its plots doc/datasheet_*.png; generated, not edited by hand |
 | doc/integ1_layout.png | The drawn first integrator of commit 3b0279d, written by layout/plot.py |
 | doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in a `signoff sim` run of the wake bench at slow on commit c6f066e, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |
