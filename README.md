@@ -17,7 +17,7 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit 1e1c073 (`bash .ci/run` in a fresh clone with an empty HOME), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The commit after it changes documents, the datasheet generator and its tests, and signoff/pending, and no circuit or bench. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit 1e1c073 (`bash .ci/run` in a fresh clone with an empty HOME), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The commit after it changes documents, the datasheet generator with its tests and its Makefile rule, and signoff/pending, and no circuit, bench or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
