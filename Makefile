@@ -76,12 +76,17 @@ build/flow/%.spice: build/flow/%.json rtl/netlist_spice.py
 # Simulation
 # ---------------------------------------------------------------------------
 # Whole modulator at typical, +200 mV DC and a -6 dBFS 2 kHz sine, switched
-# logic event-driven; bitstreams in build/typ. The sine run covers one whole
-# period after VALID and has its own configuration, which CI does not run.
+# logic event-driven; bitstreams in build/typ. The two runs go side by side,
+# each in its own folder and thread. The sine run covers one whole period
+# after VALID and has its own configuration, which CI does not run.
 typ: seq extract
 	@mkdir -p build/typ
-	signoff sim $(CONFIG) mod_dc --corner typ --out build/typ/dc
-	signoff sim benches/mod_sine.toml mod_sine --corner typ --out build/typ/sine
+	@echo "mod_dc and mod_sine at typical, side by side (logs in build/typ)"
+	@signoff sim $(CONFIG) mod_dc --corner typ -j 1 --out build/typ/dc > build/typ/dc.log 2>&1 & dc=$$!; \
+	signoff sim benches/mod_sine.toml mod_sine --corner typ -j 1 --out build/typ/sine > build/typ/sine.log 2>&1 & sine=$$!; \
+	wait $$dc; dc_status=$$?; wait $$sine; sine_status=$$?; \
+	cat build/typ/dc.log build/typ/sine.log; \
+	test $$dc_status -eq 0 && test $$sine_status -eq 0
 	$(PYTHON) benches/bitmean.py build/typ/dc/spec/mod_dc/typ/bits.txt --threshold 0.6 \
 	    --count 64 --bits build/typ/bitstream_dc.txt
 	$(PYTHON) benches/bitmean.py build/typ/sine/spec/mod_sine/typ/bits.txt --threshold 0.6 \

@@ -71,7 +71,9 @@ def corrected_mean(bits, states):
     return mean, unit, bits.mean()
 
 
-def window(record, count, before, threshold):
+def instants_after_valid(record, count, before, threshold):
+    """Sampling instants, `before` ahead of the first count + 1 clock edges
+    after VALID rises."""
     valid_edges = rising_edges(record["time"], record["valid"], threshold)
     if len(valid_edges) == 0:
         raise ValueError("VALID never rises")
@@ -79,7 +81,11 @@ def window(record, count, before, threshold):
     clock_edges = clock_edges[clock_edges > valid_edges[0]]
     if len(clock_edges) < count + 1:
         raise ValueError(f"only {len(clock_edges)} clock edges after VALID, {count + 1} needed")
-    instants = clock_edges[: count + 1] - before
+    return clock_edges[: count + 1] - before
+
+
+def window(record, count, before, threshold):
+    instants = instants_after_valid(record, count, before, threshold)
     dout = np.interp(instants, record["time"], record["dout"])
     states = np.interp(instants, record["time"], record["x1"])
     bits = np.where(dout[1:] > threshold, 1.0, -1.0)

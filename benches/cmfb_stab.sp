@@ -69,6 +69,7 @@ CCMPN  x2n        0          30f
 .control
 set num_threads=1
 ac dec 100 10 1g
+rusage time
 
 let loop1  = ((v(x1p) + v(x1n)) / (2 * v(vcm1))) / (1 - (v(x1p) + v(x1n)) / (2 * v(vcm1)))
 let mag1   = db(loop1)

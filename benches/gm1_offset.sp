@@ -65,6 +65,7 @@ VX1N   X1N   0     0.45
 set num_threads=1
 save i(vx1p) i(vx1n)
 tran 10n 21u 0 50n
+rusage time
 let iout = i(vx1p) - i(vx1n)
 
 * output current in each window

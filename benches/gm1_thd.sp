@@ -64,6 +64,7 @@ VX1N   X1N   0     0.45
 set num_threads=1
 save i(vx1p) i(vx1n)
 tran 0.25u 1.1m 0 0.25u
+rusage time
 let iout = i(vx1p) - i(vx1n)
 wrdata gm1_thd.txt iout
 .endc

@@ -121,6 +121,7 @@ VX2BN  x2n_f      0          {vcm}
 .control
 set num_threads=1
 tran 2n 55u 0 10n
+rusage time
 
 * windows below assume tr = 2 us
 

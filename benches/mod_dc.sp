@@ -24,6 +24,7 @@ XTOP   vdd 0 inp inn vcmi iref clk en
 set num_threads=1
 save v(dout) v(valid) v(clk) v(xtop.xcore.x1p) v(xtop.xcore.x1n)
 tran 1n 57u 0 5n
+rusage time
 wrdata bits.txt v(dout) v(xtop.xcore.x1p)-v(xtop.xcore.x1n) v(valid) v(clk)
 .endc
 .end

@@ -18,6 +18,7 @@ set num_threads=1
 save v(dout) v(valid) v(clk) v(xtop.xcore.x1p) v(xtop.xcore.x1n)
 * VALID rises near 23.5 us, then one whole period of the sine
 tran 1n 530u 0 5n
+rusage time
 wrdata bits.txt v(dout) v(xtop.xcore.x1p)-v(xtop.xcore.x1n) v(valid) v(clk)
 .endc
 .end

@@ -4,8 +4,11 @@
 # ---------------------------------------------------------------------------
 """Run the wake bench's two macros side by side and print their figures.
 
-Macro a keeps its whole logic as transistors and is released at 1 us; macro b
-runs its switched logic event-driven and is released a quarter clock later.
+Macro a is released at 1 us and macro b a quarter clock later. Macro b runs
+its switched logic event-driven. Macro a keeps its whole logic as transistors
+at typical, where active_power is judged; at the other corners it runs its
+switched logic event-driven too, because there the transistor logic set the
+bench's length and twice stopped the run.
 Each is its own single-thread ngspice run of a deck written here around
 benches/wake.spice, with the corner's header and netlist from signoff. In one
 run the two macros' edges fell at different times, and each forced small
@@ -20,12 +23,17 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
 
-# name: (subcircuit, EN rising, logic as transistors)
-MACROS = {"a": ("wisp", "1u", 1), "b": ("wisp_events", "1.125u", 0)}
+from cputime import cpu_seconds  # noqa: E402
+
+# name: EN rising
+MACROS = {"a": "1u", "b": "1.125u"}
+TRANSISTOR_CORNER = "typ"
 PINS = "vdd 0 inp inn vcmi iref clk en t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0 dout valid"
 
-# every run prints these, and macro a prints the active power
+# every run prints these, and a macro with its logic as transistors the
+# active power and the switched rail's figures
 FIGURES = ("cm_err_mv", "hold_err_mv", "bias_err_pct")
 FIGURES_A = ("active_uw", "vddl_ramp_ns", "vddl_droop_mv")
 BIAS_LINES = 11
@@ -53,8 +61,15 @@ def inline(path, root, seen=()):
     return "".join(lines)
 
 
-def deck(name, header, netlist):
-    cell, t_en, transistors = MACROS[name]
+def transistors(name, corner):
+    """Whether a macro keeps its switched logic as transistors at a corner."""
+    return name == "a" and corner == TRANSISTOR_CORNER
+
+
+def deck(name, header, netlist, corner):
+    t_en = MACROS[name]
+    logic = int(transistors(name, corner))
+    cell = "wisp" if logic else "wisp_events"
     return "\n".join([
         f"* wake_{name}: macro {name} of the wake bench, written by benches/wake.py",
         f".include {header}",
@@ -62,7 +77,8 @@ def deck(name, header, netlist):
         ".include top.spice",
         f".param t_en = {t_en}",
         ".csparam t_en = {t_en}",
-        f".csparam logic_transistors = {transistors}",
+        f".csparam logic_transistors = {logic}",
+        f".csparam waveforms = {int(name == 'a')}",
         f"Xm     {PINS} {cell}",
         f".include {os.path.join(HERE, 'wake.spice')}",
         ".end",
@@ -80,13 +96,13 @@ def spiceinit(kit):
     return "\n".join(lines) + "\n"
 
 
-def figures(text, name):
+def figures(text, name, corner):
     """Figure lines of one run's log, refusing a run that failed or printed
     too few of them."""
     for line in text.splitlines():
         if FAILED.search(line):
             raise ValueError(f"macro {name}: {line.strip()}")
-    expected = FIGURES + (FIGURES_A if MACROS[name][2] else ("active_events_uw",))
+    expected = FIGURES + (FIGURES_A if transistors(name, corner) else ("active_events_uw",))
     found = [(match.group(1), match.group(2)) for match in map(FIGURE.match, text.splitlines())
              if match and match.group(1) in expected]
     names = [figure for figure, _ in found]
@@ -108,6 +124,7 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"wake: {missing} is not set; run the bench with signoff", file=sys.stderr)
         return 1
@@ -125,7 +142,7 @@ def main():
     runs = {}
     for name in MACROS:
         with open(os.path.join(folder, f"wake_{name}.sp"), "w") as handle:
-            handle.write(deck(name, header, netlist))
+            handle.write(deck(name, header, netlist, corner))
         log = open(os.path.join(folder, f"wake_{name}.log"), "w")
         runs[name] = (subprocess.Popen(["ngspice", "-b", f"wake_{name}.sp"], cwd=folder, env=environment,
                                        stdout=log, stderr=subprocess.STDOUT), log)
@@ -138,7 +155,7 @@ def main():
         try:
             if code != 0:
                 raise ValueError(f"macro {name}: ngspice ended with {code}")
-            found = figures(text, name)
+            found = figures(text, name, corner)
         except ValueError as error:
             print(f"wake: {error}; see {log.name}", file=sys.stderr)
             status = 1
@@ -146,10 +163,10 @@ def main():
         print(f"macro {name}")
         for figure, value in found:
             print(f"{figure} = {value}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     if status:
         return status
 
-    sys.path.insert(0, HERE)
     import wake_plot
     return wake_plot.main(["wake.txt", "--png", "wake.png", "--release", "1e-6"])
 

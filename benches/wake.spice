@@ -1,11 +1,11 @@
 * ---------------------------------------------------------------------------
 * wake.spice  Wake-up of one macro from release: sources, probes and measures
 * ---------------------------------------------------------------------------
-* benches/wake.py writes one deck a macro around this body: macro a keeps its
-* whole logic as transistors and is released at 1 us, macro b runs its
-* switched logic event-driven and is released a quarter clock later. The
-* deck sets t_en (EN rising) and logic_transistors (1 for macro a), and
-* instantiates the macro as xm on these nets:
+* benches/wake.py writes one deck a macro around this body: macro a is
+* released at 1 us and macro b a quarter clock later. The deck sets t_en (EN
+* rising), logic_transistors (1 where the macro keeps its whole logic as
+* transistors) and waveforms (1 for macro a), and instantiates the macro as
+* xm on these nets:
 * vdd 0 inp inn vcmi iref clk en t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0 dout valid.
 .param vin_dc = 0.2
 
@@ -80,6 +80,7 @@ save v(vdd) v(xm.vddl) v(valid) v(xm.xcore.x1p) v(xm.xcore.x1n) v(xm.xcore.vcm) 
 + i(v.xm.xcore.vpit1) i(v.xm.xcore.vpit2) i(v.xm.xcore.vpid1) i(v.xm.xcore.vpid2) i(v.xm.xcore.vpic1) i(v.xm.xcore.vpic2) i(v.xm.xcore.vpiv1) i(v.xm.xcore.vpiv2)
 + i(v.xprobe_xmtp.vsense) i(v.xprobe_xmtn.vsense) i(v.xprobe_xmlfp.vsense) i(v.xprobe_xmlfn.vsense) i(v.xprobe_xmlcp.vsense) i(v.xprobe_xmlcn.vsense)
 tran 1n 42u 0 5n
+rusage time
 
 * A run that stopped early has no final values.
 let t_last = time[length(time) - 1]
@@ -146,13 +147,15 @@ if logic_transistors = 1
   meas tran drop_max max rail_drop from=$&t_up to=41u
   let droop_mv = drop_max * 1e3
   echo "vddl_droop_mv = $&droop_mv"
+else
+  echo "active_events_uw = $&power"
+end
 
-  * waveforms for the datasheet
+* waveforms for the datasheet
+if waveforms = 1
   let x1_cm   = (v(xm.xcore.x1p) + v(xm.xcore.x1n)) / 2
   let fixed   = i(v.xprobe_xmlfp.vsense) + i(v.xprobe_xmlfn.vsense)
   let control = i(v.xprobe_xmlcp.vsense) + i(v.xprobe_xmlcn.vsense)
   wrdata wake.txt x1_cm v(xm.xcore.vcm) fixed control v(xm.xcore.xint1.vctrl)
-else
-  echo "active_events_uw = $&power"
 end
 .endc

@@ -2,16 +2,22 @@
 # ---------------------------------------------------------------------------
 # bench.py  The model bench: parameters, model runs and whole-macro DC runs
 # ---------------------------------------------------------------------------
-"""Model bench of signoff/wisp.toml, run once at each corner.
+"""Model and agreement benches of signoff/wisp.toml, each run once at each corner.
 
-It extracts the model's parameters from the block decks through signoff's
-header and netlist (the extracted integ1 among them), runs the model for
-2^16 clocks with a -6 dBFS 2 kHz sine, and runs the whole macro, its switched
-logic event-driven, at -200, 0 and +200 mV DC beside the block decks. The
-model runs the same three inputs, and both bitstream means are
-state-corrected over the same window: 64 clocks from the first edge after
-VALID, which is VALID_ON - RESET_RELEASE clocks after the integrators are
-released (rtl/seq_switched.sv). Nothing is fitted to the whole-macro runs.
+Both extract the model's parameters from the block decks through signoff's
+header and netlist (the extracted integ1 among them); benches share no
+results, so each makes its own block runs.
+
+model runs the model for 2^16 clocks with a -6 dBFS 2 kHz sine and prints its
+SNDR and largest states. It carries the sndr rows and the planted Rdeg fault,
+so it stays short.
+
+agreement runs the whole macro, its switched logic event-driven, at -200, 0
+and +200 mV DC beside the block decks. The model runs the same three inputs,
+and both bitstream means are state-corrected over the same window: 64 clocks
+from the first edge after VALID, which is VALID_ON - RESET_RELEASE clocks
+after the integrators are released (rtl/seq_switched.sv). Nothing is fitted
+to the whole-macro runs.
 """
 
 import os
@@ -27,6 +33,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import numpy as np  # noqa: E402
 
+from benches.cputime import cpu_seconds  # noqa: E402
 from benches.bitmean import corrected_mean, read_record, window  # noqa: E402
 from benches.wake import FAILED, inline, spiceinit  # noqa: E402
 from model import extract, modulator, parameters, spectrum  # noqa: E402
@@ -107,9 +114,8 @@ def finish_dc_runs(runs, threshold):
     return means, cpu
 
 
-def model_figures(values, start):
-    """SNDR and largest states of the sine run, and the state-corrected mean
-    of each DC input over the transistors' window."""
+def sine_figures(values):
+    """SNDR and largest states of the -6 dBFS sine run, and its bitstream."""
     amplitude = values["full_scale"] * 10 ** (SINE_DBFS / 20)
     sine = modulator.simulate(values, CLOCKS, amplitude=amplitude, frequency=SINE_HZ, seed=SEED)
     figures = {
@@ -119,11 +125,16 @@ def model_figures(values, start):
         "x1_max_mv": sine.x1_peak * 1e3,
         "x2_max_mv": sine.x2_peak * 1e3,
     }
+    return figures, sine.bits
+
+
+def model_means(values, start):
+    """State-corrected mean of each DC input over the transistors' window."""
     means = {}
     for name, vin in INPUTS.items():
         result = modulator.simulate(values, start + WINDOW, dc=vin, seed=SEED)
         means[name] = corrected_mean(result.bits[start:], result.x1[start:])[0]
-    return figures, means, sine.bits
+    return means
 
 
 def worst_error(model_means, transistor_means):
@@ -135,42 +146,68 @@ def worst_error(model_means, transistor_means):
     return name, errors[name]
 
 
-def main():
+def extract_parameters(folder):
+    # One block run at a time, because sign-off runs the other corners'
+    # benches on the same cores.
+    status = extract.main(["--folder", os.path.join(folder, "extract"), "--jobs", "1"])
+    if status != 0:
+        raise RuntimeError("the parameter extraction failed")
+    return parameters.load(os.path.join(folder, "extract", "params.json"))
+
+
+def run_model(folder):
+    values = extract_parameters(folder)
+    figures, bits = sine_figures(values)
+    with open(os.path.join(folder, "bits_sine.txt"), "w") as handle:
+        handle.writelines(f"{int(bit):+d}\n" for bit in bits)
+    return [(name, f"{value:.4f}") for name, value in figures.items()]
+
+
+def run_agreement(folder, header, netlist, vdd):
+    start = release_to_valid()
+    runs = start_dc_runs(folder, header, netlist)
+    try:
+        values = extract_parameters(folder)
+    finally:
+        means, dc_cpu = finish_dc_runs(runs, vdd / 2)
+    predicted = model_means(values, start)
+    worst, worst_err = worst_error(predicted, means)
+    lines = []
+    for name in INPUTS:
+        lines.append((f"mean_tr_{name}", f"{means[name]:.5f}"))
+        lines.append((f"mean_model_{name}", f"{predicted[name]:.5f}"))
+    lines.append(("mean_err_max", f"{worst_err:.5f}"))
+    lines.append(("dc_runs_cpu_s", f"{dc_cpu:.0f}"))
+    print(f"worst input: {worst}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("model", "agreement"):
+        print("usage: bench.py model|agreement", file=sys.stderr)
+        return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
-        print(f"model bench: {missing} is not set; run the bench with signoff", file=sys.stderr)
+        print(f"{argv[0]} bench: {missing} is not set; run the bench with signoff", file=sys.stderr)
         return 1
     started = time.time()
     try:
-        start = release_to_valid()
-        runs = start_dc_runs(folder, header, netlist)
-        # One block run at a time: the three whole-macro runs take longer, and
-        # sign-off runs the other corners' benches on the same cores.
-        status = extract.main(["--folder", os.path.join(folder, "extract"), "--jobs", "1"])
-        means, dc_cpu = finish_dc_runs(runs, vdd / 2)
-        if status != 0:
-            raise RuntimeError("the parameter extraction failed")
-        values = parameters.load(os.path.join(folder, "extract", "params.json"))
-        figures, model_means, bits = model_figures(values, start)
-        with open(os.path.join(folder, "bits_sine.txt"), "w") as handle:
-            handle.writelines(f"{int(bit):+d}\n" for bit in bits)
-        worst, worst_err = worst_error(model_means, means)
+        if argv[0] == "model":
+            lines = run_model(folder)
+        else:
+            lines = run_agreement(folder, header, netlist, vdd)
     except (OSError, ValueError, RuntimeError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"{argv[0]} bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    for name in INPUTS:
-        print(f"mean_tr_{name} = {means[name]:.5f}")
-        print(f"mean_model_{name} = {model_means[name]:.5f}")
-    print(f"mean_err_max = {worst_err:.5f}")
-    print(f"worst input: {worst}")
-    print(f"dc_runs_cpu_s = {dc_cpu:.0f}")
+    for name, value in lines:
+        print(f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     print(f"bench_s = {time.time() - started:.0f}")
     return 0
 

@@ -42,10 +42,14 @@ def test_dc_deck_refuses_a_deck_without_its_input(tmp_path, monkeypatch):
 
 def test_model_means_of_ideal_blocks_follow_the_input():
     # Ideal blocks: the mean is vin / 400 mV, within the window's last state.
-    figures, means, bits = bench.model_figures(parameters.ideal(), 32)
+    means = bench.model_means(parameters.ideal(), 32)
     assert means["p200"] == pytest.approx(0.5, abs=0.01)
     assert means["m200"] == pytest.approx(-0.5, abs=0.01)
     assert means["zero"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_sine_figures_of_ideal_blocks():
+    figures, bits = bench.sine_figures(parameters.ideal())
     assert figures["sndr_db"] > 75
     assert 2 < figures["x1_max_units"] < 3
     assert len(bits) == bench.CLOCKS
@@ -64,8 +68,15 @@ def test_worst_error_refuses_unequal_inputs():
         bench.worst_error({"p200": 0.5}, {"p200": 0.5, "zero": 0.0})
 
 
-def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+@pytest.mark.parametrize("mode", ["model", "agreement"])
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys, mode):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
+    assert bench.main([mode]) == 1
     assert "run the bench with signoff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [[], ["sndr"], ["model", "agreement"]])
+def test_bench_refuses_an_unknown_mode(capsys, argv):
+    assert bench.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
