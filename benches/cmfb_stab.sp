@@ -66,6 +66,11 @@ CCMPN  x2n        0          30f
 
 .options klu=0
 
+* A 1 TOhm shunt on every node lets the operating point converge by gmin
+* stepping, as in the whole-macro decks; without it ngspice reached it only
+* through its transient fallback. At 1 pA a volt it loads no node of either loop.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 ac dec 100 10 1g
