@@ -5,12 +5,13 @@
 * sine_hz and t_en (EN rising), and instantiates the macro on these nets:
 * vdd 0 inp inn vcmi iref clk en t1 t0 ... dout valid.
 
-* supply and reference
+* supply and the host's reference source, on its own supply
+* Vpiref reads the current into the pin, apart from the host's own 10 MOhm.
+.include iref_source.spice
 Vdd    vdd   0    {vdd}
 Vref   vref  0    {vdd}
-Iref   vref  iref 5u
-Rref   iref  0    10meg
-Cref   iref  0    5p
+Xiref  vref  0    iref_host iref_source
+Vpiref iref_host iref 0
 
 * inputs through the source impedance
 Vinp   inps  0    dc {0.6 + vin_dc / 2} sin({0.6 + vin_dc / 2} {sine_amp / 2} {sine_hz} {t_en})

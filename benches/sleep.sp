@@ -16,18 +16,23 @@ XTOP   vdd 0 inp inn vcmi iref clk en
 
 .control
 set num_threads=1
-save i(vdd) i(v.xtop.xcore.vpaon) i(v.xtop.xcore.vphdr) v(valid) v(dout)
+save i(vdd) i(vpiref) i(v.xtop.xcore.vpaon) i(v.xtop.xcore.vphdr) v(iref) v(valid) v(dout)
 tran 1n 12u 0 5n
 meas tran ivdd avg i(vdd) from=2u to=12u
+meas tran ipin avg i(vpiref) from=2u to=12u
+meas tran vpin avg v(iref) from=2u to=12u
 meas tran ialways avg i(v.xtop.xcore.vpaon) from=2u to=12u
 meas tran iheader avg i(v.xtop.xcore.vphdr) from=2u to=12u
-let iq = -ivdd * 1e6
+let iref_pin = ipin * 1e6
+let iq = -ivdd * 1e6 + iref_pin
 let always_on = ialways * 1e6
 let header = iheader * 1e6
-let analog = iq - always_on - header
+let analog = -ivdd * 1e6 - always_on - header
 echo "iq_ua = $&iq"
+echo "iref_ua = $&iref_pin"
 echo "always_on_ua = $&always_on"
 echo "header_ua = $&header"
 echo "analog_ua = $&analog"
+echo "iref_pin_v = $&vpin"
 .endc
 .end
