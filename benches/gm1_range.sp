@@ -2,6 +2,7 @@
 * gm1_range.sp  Gm1 transfer to full scale and X1 swing error
 * ---------------------------------------------------------------------------
 .include ../cells/integ1.spice
+.include ../cells/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -9,17 +10,15 @@
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-VCM    VCM   0     0.45
 
-* bias pins, sunk through 10 MOhm
-IIT1   IT1   0     5u
-RIT1   IT1   0     10meg
-IID1   ID1   0     4u
-RID1   ID1   0     10meg
-IIC1   IC1   0     2u
-RIC1   IC1   0     10meg
-IIV1   IV1   0     1u
-RIV1   IV1   0     10meg
+* bias block with the host's reference source; its unused legs sink from VDD
+.include iref_source.spice
+XREF   VDD 0 IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
+VTRIM  TRIM1 0     {vdd}
+VTRIM0 TRIM0 0     0
+XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
++      IT1 VDD ID1 VDD IC1 VDD IV1 VDD VCM bias
 
 * ----------------------------------------------------------------------------
 * Hold sequence
@@ -48,24 +47,26 @@ RINP   SIG_P INP   1k
 RINN   SIG_N INN   1k
 
 * ----------------------------------------------------------------------------
-* Device under test, outputs held at 0.45 V
+* Device under test, outputs held at the bias block's VCM
 * ----------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 +      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
-* X1 held at 0.45 V, then swung +-250 mV differential with the input at zero and
+* X1 held at VCM, then swung +-250 mV differential with the input at zero and
 * RESET released, so that the reset switch is open and DAC1 sits on one side
 * Each level is held 20 us before it is sampled, because C1's charging
 * current on a ramp reads as several % of ID1.
-VX1P   X1P   0     pwl(0 0.45 420u 0.45 430u 0.575 450u 0.575 460u 0.325 480u 0.325 490u 0.45)
-VX1N   X1N   0     pwl(0 0.45 420u 0.45 430u 0.325 450u 0.325 460u 0.575 480u 0.575 490u 0.45)
+EX1P   X1P_CM 0    VCM   0    1
+EX1N   X1N_CM 0    VCM   0    1
+VX1P   X1P   X1P_CM pwl(0 0 420u 0 430u 0.125 450u 0.125 460u -0.125 480u -0.125 490u 0)
+VX1N   X1N   X1N_CM pwl(0 0 420u 0 430u -0.125 450u -0.125 460u 0.125 480u 0.125 490u 0)
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save i(vx1p) i(vx1n) v(sig_p) v(sig_n)
+save i(vx1p) i(vx1n) v(sig_p) v(sig_n) v(vcm)
 * Nothing is kept before 6.5 us, one clock after PLATE_IN closes, so that the
 * transfer fit sees no sample from the hold sequence.
 tran 0.25u 500u 6.5u 0.25u
@@ -81,6 +82,10 @@ let swing_high = abs(i_high - i_mid) / 4u * 100
 let swing_low  = abs(i_low - i_mid) / 4u * 100
 echo "x1_swing_err_pct = $&swing_high"
 echo "x1_swing_err_pct = $&swing_low"
+
+* common mode that the bias block gave X1
+meas tran vcm_v find v(vcm) at=419u
+echo "vcm_v = $&vcm_v"
 .endc
 
 .end

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/bias.spice
+.include iref_source.spice
 
 * ---------------------------------------------------------------------------
 * One bias block at one code, outputs held at VDD less the pin drop
@@ -11,9 +12,7 @@
 * All four trims take the same code. The untrimmed outputs sink from the pin
 * too, so the reference sees its full load.
 .subckt trim_code VDD PIN b2=0 b1=0 b0=0
-IREF   VDD   IREF  5u
-RREF   IREF  0     10meg
-CREF   IREF  0     5p
+XREF   VDD   0     IREF  iref_source
 VON    ON    0     {vdd}
 VB2    B2    0     {b2 * vdd}
 VB1    B1    0     {b1 * vdd}
