@@ -57,7 +57,7 @@ The macro has the following ports. Every pin is referred to VSS.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | in | Differential input, ±400 mV full scale around VCMI; the bitstream mean is (INP − INN) / 400 mV |
 | VCMI | in | Input common mode, 0.5 to 0.7 V, where the input plates sit while the gates are held |
-| IREF | in | 5 uA into the pin, from a source of 10 MOhm in parallel with 5 pF; shunted to VSS while asleep |
+| IREF | in | 5 uA into the pin, from a source of 10 MOhm in parallel with 5 pF; high impedance while asleep, where the host's source saturates near VDD |
 | CLK | in | 2 MHz, may keep running while asleep |
 | EN | in | Asynchronous; high wakes the macro, low puts it to sleep at once. EN is the macro's only reset and must stay low while VDD ramps to 1.08 V |
 | TRIM_GM1, TRIM_GM2, TRIM_DAC1, TRIM_DAC2 [2:0] | in | Static; I = Inom (12 + code) / 16, default code 4 |
