@@ -119,3 +119,19 @@ Every bench was run again at every crossing with `make -k -j2 crossings` at comm
 | trim.trim_err_pct           | ≤ 1 %      | 0.423     | 0.423   | 0.409      | 0.424      | 0.416      |
 
 Against section 4.4, the degeneration raises CMFB1's phase margin at every crossing, moves droop by less than 0.1 mV and the noise by up to 0.4 uVrms, and leaves x1_swing within 0.001 %. x1_swing still misses at ss_hot, ff_low_hot and ff_rc_slow, and droop at ff_low_hot, after the three changes of sections 4.1, 4.3 and 4.4; both stay in signoff/pending with these figures.
+
+### 4.6 After VCM from the load replica at commit 8632e21
+
+The bias block now sets VCM from a replica of the first integrator's load stack (cells/bias.spice), and gm1_range takes VCM, the X1 levels and every bias current from the bias block, behind the host's reference source of benches/iref_source.spice. gm1_noise and trim take the same source. These four benches were run once more at every crossing with `signoff sim benches/crossings.toml gm1_range gm1_noise trim bias_mirror --corner ss_hot,ff_cold,ff_low_hot,ss_rc_fast,ff_rc_slow -j 2` at commit 8632e21, on integ1's schematic. cmfb_stab, gm1_thd and droop hold no bias block and were not run again. The table gives the worst value of each bench.
+
+| Figure (schematic)          | Limit      | ss_hot    | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
+|-----------------------------|------------|-----------|---------|------------|------------|------------|
+| bias_mirror.vcm_v (V)       |            | 0.502     | 0.390   | 0.475      | 0.364      | 0.534      |
+| gm1_range.gm1_fs_err_pct    | ≤ 1.25 %   | 0.699     | 0.912   | 0.937      | 0.849      | 0.621      |
+| gm1_range.x1_swing_err_pct  | ≤ 0.2 %    | **1.072** | 0.145   | **0.486**  | 0.103      | 0.052      |
+| gm1_noise.vn_uvrms          | ≤ 40 uVrms | 39.31     | 32.46   | 37.05      | 31.51      | **40.86**  |
+| trim.trim_err_pct           | ≤ 1 %      | 0.423     | 0.423   | 0.409      | 0.424      | 0.415      |
+
+x1_swing is now met at ff_rc_slow, where it read 0.322 %, and still misses at ss_hot and ff_low_hot. At those two crossings no common mode serves. A scratch copy of the earlier deck, with ideal bias currents and an ideal VCM swept from 0.30 to 0.525 V in 25 mV steps (X1 levels moved with it), read at best 0.671 % at ss_hot and 0.528 % at ff_low_hot, both at 0.45 V, because at 1.08 V and 85 C the load cascodes leave saturation near the low peak while the pair leaves it near the high peak. The replica's resistor was tried at 300, 330 and 360 um in scratch runs. At 300 um VCM at ss_hot is 19 mV lower and x1_swing reads 0.722 % there, while the fast corner's figure doubles to 0.104 %, so the replica keeps 340 um. ss_hot reads more than before because VCM there is 50 mV higher than the fixed 0.45 V of the earlier deck.
+
+gm1_noise rises by 1 to 3 uVrms against section 4.5 because the host's pMOS mirror adds its own noise, 12 to 15 % of the noise power at the crossings. The block's own ID1 noise, read behind a noiseless reference (bias_mirror.id1_own_noise_uv), is 14.84, 15.19 and 14.25 uV at typical, slow and fast against 14.84, 15.19 and 14.24 uV for the block of commit 66ef913. With the host's noise included, ff_rc_slow now misses 40 uVrms.

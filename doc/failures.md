@@ -50,6 +50,13 @@ Each entry is a failure met while the design was built: what failed, its cause a
 5. **ID1 centring.** With the capacitor units and the extracted wiring, alpha fell by about 2 %, and the typical mean was 0.514 before and 0.510 after the schematic change. Fix: ID1 from 64 to 65.5 fingers (4.09 uA), legs of 8, 17 and 33 fingers. The trims keep their ratios within 0.42 %, because legs can only be made of half fingers.
 6. **Offset read with DAC1 parked.** The split between the two steering switches depends on their own mismatch, which read sigma 5.9 mV and up to 15.6 mV, an error the running loop never sees. Fix: gm1_offset steers DAC1 each way and averages.
 7. **Operating point failed in 14 of 20 offset samples.** Fix: a 10 GOhm node shunt in the offset bench, which moved the offset by less than 0.01 mV.
+8. **Pin switch off at slow.** A single short-channel nMOS between the pin and the cascode gates (0.13 um) has only VDD less 0.52 V of gate drive at slow, with its source at the reference, and in a single-device run it did not pass 5 uA before its drain reached VDD. Devices at L = 0.3 um pass it, but leak about 10 nA per um of width at fast, 85 C with the pin at VDD. Fix: a stack of three 5/0.3 um devices, whose middle nodes rise asleep and turn the upper devices off below VGS = 0. In the bias bench the pin leaks 10.9 nA at fast, 85 C and the switch drops 25 mV at slow (schematic).
+9. **VCM follower leaking asleep.** The first VCM follower (40/4 um nMOS, drain on VDD) sat at VGS = 0 with VDD across it asleep, and the whole macro drew 0.762 uA at fast, 85 C (analog share 0.568 uA, extracted integ1). Fix: a short-channel pMOS header in its drain, 0.386 uA.
+10. **VCM held at VSS asleep.** With a footer on VCM, CMFB1's sense pMOS and XMCR, whose channels sit near VDD asleep, had their whole VDD across the gate oxide, and the analog share was 0.192 uA against 0.125 uA before the change (fast, 85 C, extracted integ1). In the old block VCM floated at 0.73 V. Fix: no footer on VCM, which floats near 0.7 V asleep again. The macro draws 0.319 uA, of which 0.011 uA is the IREF pin.
+11. **Slow release from a sleeping pin.** The host's 5 pF sits at VDD asleep and empties into the reference at release. Through the nMOS stack alone, which saturates at slow, it took about 3 us, the outputs overshot by 17 % and settled within 0.5 % only 3.6 us after release at slow (bias bench, schematic). Fix: a 10/1 um pMOS beside the stack, on while BIAS_ON is high, which conducts while the pin is high; 2.25 us at slow. A host mirror of 3200 um2 a device (to lower its noise) slowed the settling again to 5.2 us at slow, because its drain capacitance kicked its own gate as the pin fell, so the bench's host keeps 800 um2.
+12. **ss_hot and ff_low_hot leave X1 no window.** With VCM from the load replica, x1_swing is met at typical, slow and fast and at ff_cold, ss_rc_fast and ff_rc_slow (which read 0.322 % before), but reads 1.07 % at ss_hot and 0.486 % at ff_low_hot (schematic integ1). On the previous deck, with ideal bias currents and an ideal VCM swept from 0.30 to 0.525 V in 25 mV steps, neither crossing meets 0.2 % at any point (the worst side at best 0.671 % for ss_hot and 0.528 % for ff_low_hot, both at 0.45 V): at 1.08 V and 85 C the load cascodes need X1 above about 0.44 V less the swing while the pair leaves saturation above VDD less 0.25 V less its own saturation voltage. The replica's allowance was tried at 300, 330 and 360 um of rppd; a lower VCM at these two crossings would cost the fast corner its margin. Not fixed; the block still needs more headroom at hot and low supply (doc/crossings.md, 4.6).
+13. **gm1_noise over 40 uVrms at ff_rc_slow with the host's source.** With the host's pMOS mirror in place of an ideal 5 uA, its noise reaches ID1 and every tail, and gm1_noise reads 36.1 / 36.6 / 36.9 uVrms at typical, slow and fast (extracted integ1) and 40.86 uVrms at ff_rc_slow (schematic), where the ideal source gave 38.14. The mirror's two devices take 12 to 15 % of the noise power. Mirror devices of 3200 um2 instead of 800 um2 took only 9.4 % at typical (35.2 uVrms), because much of their noise is thermal, and slowed the release (item 11). Not fixed: the block's own ID1 noise is unchanged, and the figure depends on the host that the bench assumes.
+14. **Wake rows at fast with VCM settled early.** A scratch copy of the wake bench with the host's source (schematic bias, extracted integ1) met both rows at slow (2.37 and 2.45 mV, 0.13 and 0.25 %) and typical (3.14 and 3.58 mV, 0.54 and 1.39 %), but missed at fast: 9.24 and 10.17 mV, 3.04 and 2.09 % (the controlled loads), against 8.7 mV and 1.26 % before. The preset follower leaves X1 about 11 mV below VCM at fast while it drives it, and CMFB1 settles 4.5 mV below VCM. The old VCM was still falling through the preset, 450 kOhm into its load, so X1 ended the preset from above and nearer. The new VCM settles within 3 us, which exposes the follower's offset. Macro b with the old VCM on the new pin switch read 9.42 mV and 1.59 %, and with VCM lowered to 0.456 and 0.444 V at fast it read 9.96 and 9.84 mV, so the level of VCM is not the cause. Not fixed in the bias block; the preset's offset at fast is the first integrator's.
 
 ## First integrator
 
