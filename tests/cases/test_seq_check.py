@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_seq_check.py  Tests of the sequencer power-up checks
 # ---------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
@@ -12,11 +14,12 @@ STEP = 1e-9
 CYCLES = {"fast_load": 6, "fast_vb": 7, "hold": 8, "plate_cm": 9, "plate_in": 10, "reset": 11, "valid": 43}
 
 
-def ideal(releases, stop, droops=None):
+def ideal(releases, stop, droops=None, delay=0.0):
     """Vectors of an ideal sequencer.
 
     releases holds (EN rise, EN fall, VDDL ramp) in seconds; droops maps a
-    switched clock edge's index to a dip of VDDL in volts.
+    switched clock edge's index to a dip of VDDL in volts; delay holds the
+    gated clocks and the flops back from the CLK edge, in seconds.
     """
     time = np.arange(0, stop, STEP)
     v = {name: np.zeros_like(time) for name in seq_check.VECTORS}
@@ -30,7 +33,7 @@ def ideal(releases, stop, droops=None):
         v["en"][awake] = v["bias_on"][awake] = v["fast_load"][awake] = v["fast_vb"][awake] = 1
         v["vddl"][awake] = np.clip(0.1 + (time[awake] - rise) / ramp, 0, 1)
         gated = clock[(clock > rise) & (clock < fall)]
-        for index, edge in enumerate(gated):
+        for index, edge in enumerate(gated + delay):
             v["clkc"][(time >= edge) & (time < edge + PERIOD / 2)] = 1
             cycle = index - 1
             after = (time >= edge + STEP) & (time < fall)
@@ -60,8 +63,8 @@ def write(path, time, vectors):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
-def run(tmp_path, capsys, releases, stop=9e-6, droops=None, change=None):
-    time, vectors = ideal(releases, stop, droops)
+def run(tmp_path, capsys, releases, stop=9e-6, droops=None, change=None, delay=0.0):
+    time, vectors = ideal(releases, stop, droops, delay)
     if change:
         change(time, vectors)
     write(tmp_path / "record.txt", time, vectors)
@@ -192,3 +195,55 @@ def test_power_up_without_ramp_fails(tmp_path, capsys):
     write(tmp_path / "up.txt", time, vectors)
     run(tmp_path, capsys, [(1.22e-6, 8.3e-6, 150e-9)])
     assert seq_check.main([str(tmp_path / "record.txt"), "--power-up", str(tmp_path / "up.txt")]) == 1
+
+
+def deck_schedule(path="benches/seq_power.sp"):
+    """EN's event times and each transient's stop time in the seq_power deck, s."""
+    scale = {"u": "e-6", "n": "e-9"}
+    events, stops = {}, []
+    with open(path) as handle:
+        for line in handle:
+            line = re.sub(r"(\d)([un])\b", lambda match: match.group(1) + scale[match.group(2)], line.strip())
+            param = re.fullmatch(r"\.param\s+(t_\w+)\s*=\s*\{?([^}]*)\}?", line)
+            if param:
+                events[param.group(1)] = eval(param.group(2), {"__builtins__": {}}, dict(events))
+            elif line.startswith("tran "):
+                stops.append(float(line.split()[2]))
+    return events, stops
+
+
+def test_deck_keeps_every_case(tmp_path, capsys):
+    events, stops = deck_schedule()
+    names = ("release", "early", "brief", "again")
+    rises = {name: events[f"t_{name}"] for name in names}
+    falls = {name: events[f"t_{name}_fall"] for name in names}
+    clock = 100e-9 + PERIOD * np.arange(int(stops[-1] / PERIOD) + 1)
+
+    def phase(time):
+        return np.min(np.abs(clock - time))
+
+    # EN at two phases against the clock, one within 1 ns of an edge
+    assert phase(rises["early"]) < 1e-9
+    assert phase(rises["release"]) > 50e-9
+
+    # a fall before VDDL is up and before any gated edge, and a release 1 us after it
+    assert falls["brief"] - rises["brief"] < 60e-9
+    assert not np.any((clock > rises["brief"]) & (clock < falls["brief"]))
+    assert rises["again"] - falls["brief"] == pytest.approx(1e-6, abs=1e-9)
+
+    # every full release passes RESET's cycle 11, even when cycle 0 is the third gated edge
+    for name in ("release", "early", "again"):
+        edges = clock[clock > rises[name]]
+        assert edges[2 + 11] + 100e-9 < falls[name]
+
+    # each sleep holds at least one clock edge, and the record ends asleep
+    order = sorted(names, key=rises.get)
+    for before, after in zip(order, order[1:]):
+        assert np.any((clock > falls[before]) & (clock < rises[after]))
+    assert stops[-1] > max(falls.values()) + PERIOD
+
+    # The clock gate's delay keeps the early release's first gated edge after EN on the 1 ns grid.
+    releases = [(rises[name], falls[name], 150e-9) for name in order]
+    code, figures, err = run(tmp_path, capsys, releases, stop=stops[-1], delay=STEP)
+    assert code == 0, err
+    assert figures["failures"] == 0, err
