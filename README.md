@@ -103,7 +103,7 @@ The times below gate nothing. They come from the CI run of commit 1e1c073, read 
 | wake | 3 corners, two macros a run | 32 to 34 min | not printed |
 | mod_dc | 3 corners, and typical again under the planted fault dac1_steering_swapped | 19 to 21 min | not printed; 609 s at typical in the `signoff sim` run of section 5's comparison |
 | model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 17 to 22 min; 11 to 13 min under the fault | block runs 191 to 196 s, the three whole-macro runs 2095 to 2267 s together (2012 to 2108 s under the fault) |
-| seq_power | 3 corners | 18 to 22 min | not printed |
+| seq_power | 3 corners | 18 to 22 min | not printed; the deck is shorter since (section 5.1) |
 | sleep | fast, 85 C | 4.4 min | not printed |
 | seq_flow | once | 4.5 min | not printed |
 | gm1_thd | 3 corners and 20 samples | 9 to 18 s | not printed |
@@ -112,6 +112,41 @@ The times below gate nothing. They come from the CI run of commit 1e1c073, read 
 | seq_tb | once, and again under the planted fault plate_in_before_hold | under 1 s | not printed |
 
 The whole CI run took 72 min of wall time and 429 min of CPU (`/usr/bin/time -v` around `bash .ci/run`) and ended SIGNOFF PASS for both configurations. That is over the 30 min aimed at, and at 429 min of CPU no schedule on 8 cores could end under 54 min (signoff/pending, ci_time). The CI run of the commit before, 991a3e2, took 56 min and 315 min of CPU; its mod_dc and model runs used reltol 3e-4, which stopped the planted Rdeg fault's whole-macro run at slow (doc/failures.md, whole circuit, 14). Each whole-macro run takes 10 to 12 min of CPU at reltol 1e-4, over the 3 min aimed at, and the wake bench's first macro keeps about 1100 logic transistors, as review finding T7 asks, whose model evaluations set its run time. `make typ` on a clean clone of commit ec2891f, with an empty HOME, took 68 min (61 min of CPU, sharing the machine with other runs), most of it the 530 us sine run on integ1's schematic, and ended with exit 0. Its DC run gave a mean of 0.4925.
+
+### 5.1 The sequencer's power-up bench
+
+seq_power was profiled on commit 66ef913 with benches/tran_profile.py, which stops each transient of a `signoff sim` run deck at chosen times and prints ngspice's rusage at each stop (`python3 benches/tran_profile.py RUN_FOLDER/run.sp --cuts 0.2u,2.2u --cuts 4.22u,11.5u`, one `--cuts` for each transient). The table below gives the release run at typical by span. The power-up run before it took 4,579 points, 10,651 Newton iterations and 106 s.
+
+| Span (us) | Events | Accepted points | Rejected points | Newton iterations | CPU (s) |
+|---|---|---|---|---|---|
+| 0 to 4.22 | asleep | 4,893 | 138 | 11,173 | 118 |
+| 4.22 to 11.5 | release 120 ns after a rising edge, VDDL from zero | 9,373 | 679 | 25,873 | 239 |
+| 11.5 to 14.1 | asleep | 3,128 | 129 | 7,577 | 70 |
+| 14.1 to 21.4 | release 0.5 ns before a rising edge | 9,447 | 681 | 26,016 | 212 |
+| 21.4 to 23.22 | asleep | 2,200 | 94 | 5,394 | 39 |
+| 23.22 to 23.28 | brief release | 143 | 16 | 469 | 4 |
+| 23.28 to 24.27 | asleep | 1,160 | 35 | 2,717 | 22 |
+| 24.27 to 31.5 | release 1 us after the brief fall | 9,306 | 656 | 25,480 | 245 |
+| 31.5 to 33 | asleep | 1,836 | 86 | 4,573 | 51 |
+
+Every span took 2.2 to 2.6 Newton iterations a time point, rejected points included, and 87 % of the CPU went to the matrix load, which evaluates the PSP models. An iteration took 6.7 ms in the `signoff sim` run and 9.2 ms in the profile, which ran beside other runs. 78 % of the 41,483 steps sat at the 1 ns maximum step, most of them where nothing switched, and the sleeps held 11 of the 33 us. The profile at slow counted 4,563 and 41,462 points and 120,783 iterations in all, within 1 % of typical's 119,923. The stops cut the step as a breakpoint does, and moved the point count by 3 in 41,483.
+
+The deck now sleeps about 1 us between releases and keeps EN low through the power-up run, so that the first release comes 1.22 us into the release run instead of 4.22 us, and the power-up run ends 1 us after VDD has ramped, at 3.2 us instead of 4 us. Both runs cap the step at 5 ns, and flat EN corners every 2 ns hold it near 1 ns for 150 ns after the first release, while VDDL ramps from zero (doc/failures.md, sequencer 14 and 15). The releases keep their phases against the clock, the brief release and the release 1 us after its fall stay, every control is still checked through its cycle, and the quarter-edge corners on CLK and EN are unchanged. benches/seq_check.py is unchanged, and tests/cases/test_seq_check.py now reads the deck's event times, checks that every case is still there and runs an ideal sequencer through them.
+
+The table below gives both decks, each run alone at one corner by `signoff sim signoff/wisp.toml seq_power --corner C -j 1`, with CPU and wall time from `/usr/bin/time -v`. The logic is the transistor netlist of the kit cells, with the header's schematic.
+
+| Corner | Deck | Time points, power-up and release runs | CPU (s) | Wall (min) | failures | vddl_ramp_ns | vddl_droop_mv |
+|---|---|---|---|---|---|---|---|
+| typical | 66ef913 | 4,579 + 41,483 | 800 | 13.4 | 0 | 64.9 | 10.18 |
+| typical | 9d624f1 | 1,479 + 13,636 | 532 | 8.9 | 0 | 65.0 | 10.19 |
+| slow | 66ef913 | 4,563 + 41,469 | 949 | 15.8 | 0 | 67.2 | 8.45 |
+| slow | 9d624f1 | 1,452 + 13,698 | 524 | 8.7 | 0 | 67.2 | 8.42 |
+| fast | 66ef913 | 4,617 + 41,704 | 1,057 | 17.6 | 0 | 61.3 | 14.27 |
+| fast | 9d624f1 | 1,482 + 13,596 | 496 | 8.3 | 0 | 61.4 | 14.24 |
+
+The three corners took 1,552 s (25.9 min) of CPU together against 2,806 s (46.8 min), 55 %. An earlier run of each corner on the same netlist, before the deck's comments were reworded, took 493, 515 and 543 s with the same figures.
+
+The profile of the new deck at typical counted 56,002 Newton iterations in both runs together against 119,923, 47 %. The clock edges now take 65 % of the points, about 90 for each edge while awake and 60 while asleep, from the quarter corners and the switching after them at reltol 1e-4, and each point between them takes more iterations than a 1 ns step did. CPU time on this machine moves with the load from other runs: the same new deck took 642 s at typical in the profile, under a load average near 4, against 493 s in a `signoff sim` run.
 
 ## 6. Logic flow
 

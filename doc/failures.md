@@ -33,7 +33,9 @@ Each entry is a failure met while the design was built: what failed, its cause a
 10. **Buffer on clear_n.** Yosys put a buffer between clear_n and its alias. Fix: clear_n is the register itself.
 11. **Icarus refused force on the joining nets** between the two modules in the testbench. Fix: the top declares them as wires.
 12. **The event-driven model stayed at time 0.** The Yosys netlist carries no timescale, so under Icarus's default of 1 s every event would round to zero. Fix: rtl/timescale.v is compiled ahead of it, and iverilog gets the top with -s, which also keeps the kit's other cells out of the model.
-10. **Testbench race at the clock gate.** On the flow's final netlists the testbench reported 12 clock-gate failures, each 1 ns after a rising edge at which EN had changed in the same time step (the releases at phase 0 and the sleeps that follow a whole number of cycles). The check decided at the edge whether EN had settled, so the result hung on which process the simulator ran first, and the flow's buffers only changed that order. Fix: the check decides 1 ns after the edge, and both the Yosys and the flow netlists then pass with no failure. The planted PLATE_IN fault is still caught (54 failures).
+13. **Testbench race at the clock gate.** On the flow's final netlists the testbench reported 12 clock-gate failures, each 1 ns after a rising edge at which EN had changed in the same time step (the releases at phase 0 and the sleeps that follow a whole number of cycles). The check decided at the edge whether EN had settled, so the result hung on which process the simulator ran first, and the flow's buffers only changed that order. Fix: the check decides 1 ns after the edge, and both the Yosys and the flow netlists then pass with no failure. The planted PLATE_IN fault is still caught (54 failures).
+14. **seq_power stopped at slow with a 10 ns maximum step.** To shorten the bench, its maximum step went from 1 ns to 10 ns, with the shorter sleeps of item 15. The slow run stopped 19 ns after the first release, while VDDL ramped from zero with steps of 1.2 to 2.4 ns (timestep too small, ngspice naming CLK). With flat EN corners every 2 ns for 150 ns after that release, it stopped again 214 ns after the release, after 10 ns steps in a span where no input moved. Why Newton fails at these steps was not isolated. Fix: a maximum step of 5 ns in both runs, and the flat corners on EN, which hold the step near 1 ns while VDDL ramps from zero. Slow runs through with no failure and 8.42 mV of droop (transistor logic, schematic header).
+15. **seq_power took 13 to 18 min of CPU a corner.** At typical, 78 % of the 41,483 steps of the release run sat at the 1 ns maximum step, most of them where nothing switched, and 11 us of its 33 us were sleep. 87 % of the CPU went to the matrix load, which evaluates the PSP models. Fix: the sleeps shrink to about 1 us, EN stays low through the power-up run so that the first release need not wait for it, and the maximum step is 5 ns (item 14). The clock edges now take most of the points. In `signoff sim` runs one corner at a time, CPU fell from 800, 949 and 1057 s to 532, 524 and 496 s at typical, slow and fast, with no failure and the same droop within 0.03 mV (transistor logic, schematic header).
 
 ## Comparator
 
