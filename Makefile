@@ -130,7 +130,7 @@ datasheet:
 # parameters extracted first from the block decks when missing or out of date.
 MODEL_CORNER = $(shell $(PYTHON) -c 'import argparse, sys; parser = argparse.ArgumentParser(add_help=False); \
     parser.add_argument("--corner", default="typ"); print(parser.parse_known_args()[0].corner)' $(ARGS))
-MODEL_INPUTS := model/extract.py $(wildcard model/decks/*.sp) benches/gm1_noise.sp benches/clock.spice \
+MODEL_INPUTS := model/extract.py $(wildcard model/decks/*.sp) benches/gm1_noise.sp benches/clock.spice benches/iref_source.spice \
     cells/bias.spice cells/integ1.spice cells/integ2.spice cells/comparator.spice
 
 model: build/model/params_$(MODEL_CORNER).json

@@ -3,12 +3,16 @@
 * ---------------------------------------------------------------------------
 .include ../cells/integ1.spice
 .include ../cells/integ2.spice
+.include ../cells/bias.spice
+.include iref_source.spice
 
 * Each CMFB compares its output common mode with VCM in the same pairs, so
 * the closed-loop response H = Xcm / VCM is T / (1 + T) and the loop gain is
 * T = H / (1 - H), with no source inside a block. Near crossover this agrees
 * with a cut loop (checked once on integ2 within 0.5 deg); at low frequency,
-* where 1 - H is small, T is not accurate.
+* where 1 - H is small, T is not accurate. Each integrator has a bias block
+* of its own, whose VCM reaches it through the 0 V source that carries the
+* injection, so that neither loop's injection reaches the other.
 
 VDD    vdd        0          {vdd}
 
@@ -18,16 +22,12 @@ VDD    vdd        0          {vdd}
 VCMI1  vcmi1      0          0.6
 RINP1  vcmi1      inp1       1k
 RINN1  vcmi1      inn1       1k
-VCM1   vcm1       0          dc 0.45 ac 1
+VINJ1  vcm_b1     vcm1       dc 0 ac 1
 
-IIT1   it1        0          5u
-RIT1   it1        0          10meg
-IID1   id1        0          4u
-RID1   id1        0          10meg
-IIC1   ic1        0          2u
-RIC1   ic1        0          10meg
-IIV1   iv1        0          1u
-RIV1   iv1        0          10meg
+XREF1  vdd 0 iref1_host iref_source
+VPIREF1 iref1_host iref1 0
+XBIAS1 vdd 0 iref1 on1 on1 off1 off1 on1 off1 off1 on1 off1 off1 on1 off1 off1
++      it1 vdd id1 vdd ic1 vdd iv1 vdd vcm_b1 bias
 
 VON1   on1        0          {vdd}
 VOFF1  off1       0          0
@@ -41,22 +41,17 @@ CX2N   x1n        0          2p
 * ---------------------------------------------------------------------------
 * integ2, reset on, driven from integ1's output impedance, comparator load
 * ---------------------------------------------------------------------------
-VVCM2  vcm2s      0          dc 0.45 ac 1
-RVCM2  vcm2s      vcm2       10k
-VX1    x1s        0          0.45
+VINJ2  vcm_b2     vcm2       dc 0 ac 1
+EX1    x1s        0          vcm_b2     0          1
 RX1P   x1s        x1p2       100k
 RX1N   x1s        x1n2       100k
 CX1P   x1p2       0          21p
 CX1N   x1n2       0          21p
 
-IIT2   it2        0          2.5u
-RIT2   it2        0          10meg
-IID2   id2        0          1u
-RID2   id2        0          10meg
-IIC2   ic2        0          2u
-RIC2   ic2        0          10meg
-IIV2   iv2        0          1u
-RIV2   iv2        0          10meg
+XREF2  vdd 0 iref2_host iref_source
+VPIREF2 iref2_host iref2 0
+XBIAS2 vdd 0 iref2 on1 on1 off1 off1 on1 off1 off1 on1 off1 off1 on1 off1 off1
++      vdd it2 vdd id2 vdd ic2 vdd iv2 vcm_b2 bias
 
 XINT2  vdd 0 x1p2 x1n2 x2p x2n vcm2 it2 id2 ic2 iv2
 +      on1 off1 off1 on1 on1 on1 off1 integ2

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
+.include ../cells/bias.spice
 
 .param dv = 0.02
 .csparam dv = {dv}
@@ -13,17 +14,15 @@
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-VCM    VCM   0     0.45
 
-* bias pins, sunk through 10 MOhm
-IIT1   IT1   0     5u
-RIT1   IT1   0     10meg
-IID1   ID1   0     4u
-RID1   ID1   0     10meg
-IIC1   IC1   0     2u
-RIC1   IC1   0     10meg
-IIV1   IV1   0     1u
-RIV1   IV1   0     10meg
+* bias block with the host's reference source; its unused legs sink from VDD
+.include iref_source.spice
+XREF   VDD 0 IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
+VTRIM  TRIM1 0     {vdd}
+VTRIM0 TRIM0 0     0
+XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
++      IT1 VDD ID1 VDD IC1 VDD IV1 VDD VCM bias
 
 * ---------------------------------------------------------------------------
 * Hold sequence, then DAC1 parked, steered each way and the Gm1 steps
@@ -48,14 +47,16 @@ RINP   SIG_P INP   1k
 RINN   SIG_N INN   1k
 
 * ---------------------------------------------------------------------------
-* Device under test, outputs held at 0.45 V
+* Device under test, outputs held at the bias block's VCM
 * ---------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 +      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
-VX1P   X1P   0     0.45
-VX1N   X1N   0     0.45
+EX1P   X1P_CM 0    VCM   0    1
+EX1N   X1N_CM 0    VCM   0    1
+VX1P   X1P   X1P_CM 0
+VX1N   X1N   X1N_CM 0
 
 * A 10 GOhm shunt on every node lets the sleep operating point converge in
 * every mismatch sample; it moves the offset by less than 0.01 mV.

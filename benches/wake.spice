@@ -9,12 +9,13 @@
 * vdd 0 inp inn vcmi iref clk en t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0 dout valid.
 .param vin_dc = 0.2
 
-* supply, reference and inputs
+* supply, the host's reference source on its own supply, and inputs
+* Vpiref reads the current into the pin, apart from the host's own 10 MOhm.
+.include iref_source.spice
 Vdd    vdd   0    {vdd}
 Vref   vref  0    {vdd}
-Iref   vref  iref 5u
-Rref   iref  0    10meg
-Cref   iref  0    5p
+Xiref  vref  0    iref_host iref_source
+Vpiref iref_host iref 0
 Vinp   inps  0    {0.6 + vin_dc / 2}
 Vinn   inns  0    {0.6 - vin_dc / 2}
 Vcmi   cmis  0    0.6
@@ -75,7 +76,7 @@ Xprobe_xmlcn xm.xcore.xint1.load_n xm.xcore.xint1.vctrl  nmos_probe w=8u  l=20u 
 
 .control
 set num_threads=1
-save v(vdd) v(xm.vddl) v(valid) v(xm.xcore.x1p) v(xm.xcore.x1n) v(xm.xcore.vcm) v(xm.xcore.xint1.vctrl) v(xm.xcore.hold) i(vdd)
+save v(vdd) v(xm.vddl) v(valid) v(xm.xcore.x1p) v(xm.xcore.x1n) v(xm.xcore.vcm) v(xm.xcore.xint1.vctrl) v(xm.xcore.hold) i(vdd) i(vpiref) v(iref)
 + v(xm.xcore.xint1.gate_p) v(xm.xcore.xint1.gate_n) v(xm.xcore.xint1.vb1)
 + i(v.xm.xcore.vpit1) i(v.xm.xcore.vpit2) i(v.xm.xcore.vpid1) i(v.xm.xcore.vpid2) i(v.xm.xcore.vpic1) i(v.xm.xcore.vpic2) i(v.xm.xcore.vpiv1) i(v.xm.xcore.vpiv2)
 + i(v.xprobe_xmtp.vsense) i(v.xprobe_xmtn.vsense) i(v.xprobe_xmlfp.vsense) i(v.xprobe_xmlfn.vsense) i(v.xprobe_xmlcp.vsense) i(v.xprobe_xmlcn.vsense)
@@ -129,9 +130,15 @@ end
 * active power over 32 clocks after VALID
 meas tran tvalid when v(valid)=0.6 rise=1
 let t32 = tvalid + 16u
+* The pin's power is the current into it times its voltage, which the host
+* delivers on the macro's behalf.
 meas tran ivdd    avg i(vdd) from=$&tvalid to=$&t32
 meas tran vsupply avg v(vdd) from=$&tvalid to=$&t32
-let power = -ivdd * vsupply * 1e6
+let pin_power = i(vpiref) * v(iref)
+meas tran ppin    avg pin_power from=$&tvalid to=$&t32
+let power = (-ivdd * vsupply + ppin) * 1e6
+let pin_uw = ppin * 1e6
+echo "iref_pin_uw = $&pin_uw"
 
 if logic_transistors = 1
   echo "active_uw = $&power"

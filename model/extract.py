@@ -86,14 +86,31 @@ def write_netlist(path):
 # Decks and runs
 # ---------------------------------------------------------------------------
 
-def deck_text(source, header, netlist):
+def deck_text(source, header, netlist, params=None):
     """A deck with the corner's header and netlist in place of its own
-    includes of cells."""
+    includes of cells, its other relative includes made absolute, and the
+    given parameters set."""
     with open(source) as handle:
         lines = handle.read().replace("$ROOT", ROOT).splitlines()
-    body = [line for line in lines[1:]
-            if not re.match(r"\s*\.include\s+\S*cells/", line, re.IGNORECASE)]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.include\s+\S*cells/", line, re.IGNORECASE):
+            continue
+        match = re.match(r"(\s*\.include\s+)(['\"]?)([^'\"\s]+)\2\s*$", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(3)):
+            line = match.group(1) + os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(source)),
+                                                                  match.group(3)))
+        body.append(line)
+    settings = [f".param {name} = {value:.6g}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + settings + body) + "\n"
+
+
+def vcm_of(printed):
+    """The bias block's VCM as integ1_transfer printed it."""
+    value = printed.get("integ1_transfer", {}).get("vcm")
+    if value is None or not 0.2 < value < 0.8:
+        raise ValueError(f"integ1_transfer printed no usable vcm ({value})")
+    return value
 
 
 def decks():
@@ -103,10 +120,10 @@ def decks():
     return table
 
 
-def run_deck(name, source, folder, header, netlist):
+def run_deck(name, source, folder, header, netlist, params=None):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck_text(source, header, netlist))
+        handle.write(deck_text(source, header, netlist, params))
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, env=environment,
@@ -330,11 +347,17 @@ def main(argv=None):
         if args.records:
             printed = {name: read_log(name, folder) for name in decks()}
         else:
+            # The comparator deck runs last, with X2's common mode at the VCM
+            # that the bias block gave integ1_transfer at this corner.
+            table_of_decks = decks()
+            comparator = table_of_decks.pop("comparator")
             with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
                 jobs = {name: pool.submit(run_deck, name, source, folder, header, netlist)
-                        for name, source in decks().items()}
+                        for name, source in table_of_decks.items()}
                 for name, job in jobs.items():
                     printed[name], cpu[name] = job.result()
+            printed["comparator"], cpu["comparator"] = run_deck(
+                "comparator", comparator, folder, header, netlist, {"vcm": vcm_of(printed)})
         table = parameters(folder, printed, vdd)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"extract: {error}", file=sys.stderr)

@@ -22,7 +22,9 @@ VID    VD    0     pwl(0 -4m 2u -4m 102u 4m 202u -4m 210u -4m 210.34u -4m
 +                      215.35u 50m 215.84u 50m 215.85u -50m 216.34u -50m)
 EX2P   X2P   X2C   VD    0     0.5
 EX2N   X2N   X2C   VD    0    -0.5
-VX2C   X2C   0     0.45
+* X2's common mode is the bias block's VCM at the corner, which
+* model/extract.py sets as vcm from integ1_transfer's run.
+VX2C   X2C   0     {vcm}
 
 XDUT   VDD 0 X2P X2N CLK RESET YP YN DOUT comparator
 CYP    YP    0     0.1p

@@ -11,9 +11,9 @@
 * ratio sets the bitstream mean at every corner.
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-IREF   VDD   IREF  5u
-RREF   IREF  0     10meg
-CREF   IREF  0     5p
+.include $ROOT/benches/iref_source.spice
+XREF   VDD   0     IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
 VTRIM1 TRIM1 0     {vdd}
 VTRIM0 TRIM0 0     0
 XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
@@ -47,8 +47,10 @@ XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 * integ2 as X1's load, X2 held and DAC2 parked
 XLOAD  VDD 0 X1P X1N X2P X2N VCM IT2 ID2 IC2 IV2
 +      BIAS_ON FAST_LOAD FAST_VB HOLD HIGH 0 0 integ2
-VX2P   X2P   0     0.45
-VX2N   X2N   0     0.45
+EX2P   X2P_CM 0    VCM   0    1
+VX2P   X2P   X2P_CM 0
+EX2N   X2N_CM 0    VCM   0    1
+VX2N   X2N   X2N_CM 0
 CWX1P  X1P   0     20f
 CWX1N  X1N   0     20f
 

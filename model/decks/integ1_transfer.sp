@@ -11,9 +11,9 @@
 * ratio sets the bitstream mean at every corner.
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-IREF   VDD   IREF  5u
-RREF   IREF  0     10meg
-CREF   IREF  0     5p
+.include $ROOT/benches/iref_source.spice
+XREF   VDD   0     IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
 VTRIM1 TRIM1 0     {vdd}
 VTRIM0 TRIM0 0     0
 XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
@@ -50,12 +50,14 @@ XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 
 * RESET parks DAC1 during the transfer. After it, YN steers DAC1 into X1P and
 * X1 steps through 0, +250 and -250 mV differential, 20 us a level.
-VX1P   X1P   0     pwl(0 0.45 420u 0.45 430u 0.575 450u 0.575 460u 0.325 480u 0.325 490u 0.45)
-VX1N   X1N   0     pwl(0 0.45 420u 0.45 430u 0.325 450u 0.325 460u 0.575 480u 0.575 490u 0.45)
+EX1P   X1P_CM 0    VCM   0    1
+VX1P   X1P   X1P_CM pwl(0 0 420u 0 430u 0.125 450u 0.125 460u -0.125 480u -0.125 490u 0)
+EX1N   X1N_CM 0    VCM   0    1
+VX1N   X1N   X1N_CM pwl(0 0 420u 0 430u -0.125 450u -0.125 460u 0.125 480u 0.125 490u 0)
 
 .control
 set num_threads=1
-save i(vx1p) i(vx1n) v(sig_p) v(sig_n)
+save i(vx1p) i(vx1n) v(sig_p) v(sig_n) v(vcm)
 tran 0.25u 500u 6.5u 0.25u
 let iout = i(vx1p) - i(vx1n)
 let vin  = v(sig_p) - v(sig_n)
@@ -67,6 +69,10 @@ meas tran i_low  find iout at=479u
 echo "i_mid = $&i_mid"
 echo "i_high = $&i_high"
 echo "i_low = $&i_low"
+
+* the bias block's VCM, for the comparator deck
+meas tran vcm find v(vcm) at=419u
+echo "vcm = $&vcm"
 .endc
 
 .end

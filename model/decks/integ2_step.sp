@@ -10,9 +10,9 @@
 * are finger ratios of IREF while Gm1 and Gm2 follow the resistors, and their
 * ratio sets the bitstream mean at every corner.
 VDD    VDD   0     {vdd}
-IREF   VDD   IREF  5u
-RREF   IREF  0     10meg
-CREF   IREF  0     5p
+.include $ROOT/benches/iref_source.spice
+XREF   VDD   0     IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
 VTRIM1 TRIM1 0     {vdd}
 VTRIM0 TRIM0 0     0
 XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
@@ -34,7 +34,8 @@ VYN    YN        0  pulse(0 {vdd} 8.5u 1n 1n 499n 1u)
 * Device under test, X1 at zero through integ1's output impedance, X2 free
 * ---------------------------------------------------------------------------
 
-VX1    X1S   0     0.45
+EX1    X1S_CM 0    VCM   0    1
+VX1    X1S   X1S_CM 0
 RX1P   X1S   X1P   100k
 RX1N   X1S   X1N   100k
 CX1P   X1P   0     23p

@@ -10,9 +10,9 @@
 * are finger ratios of IREF while Gm1 and Gm2 follow the resistors, and their
 * ratio sets the bitstream mean at every corner.
 VDD    VDD   0     {vdd}
-IREF   VDD   IREF  5u
-RREF   IREF  0     10meg
-CREF   IREF  0     5p
+.include $ROOT/benches/iref_source.spice
+XREF   VDD   0     IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
 VTRIM1 TRIM1 0     {vdd}
 VTRIM0 TRIM0 0     0
 XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
@@ -36,14 +36,18 @@ VYN    YN        0  pwl(0 0 20u 0 20.001u {vdd})
 
 * X1 triangle to +-300 mV differential from 30 us to 230 us, then X2 steps
 * through +200 and -200 mV differential with X1 at zero, 10 us a level.
-VX1P   X1P   0     pwl(0 0.45 30u 0.45 80u 0.6 180u 0.3 230u 0.45)
-VX1N   X1N   0     pwl(0 0.45 30u 0.45 80u 0.3 180u 0.6 230u 0.45)
+EX1P   X1P_CM 0    VCM   0    1
+VX1P   X1P   X1P_CM pwl(0 0 30u 0 80u 0.15 180u -0.15 230u 0)
+EX1N   X1N_CM 0    VCM   0    1
+VX1N   X1N   X1N_CM pwl(0 0 30u 0 80u -0.15 180u 0.15 230u 0)
 
 XDUT   VDD 0 X1P X1N X2P X2N VCM IT2 ID2 IC2 IV2
 +      BIAS_ON FAST_LOAD FAST_VB HOLD RESET YP YN integ2
 
-VX2P   X2P   0     pwl(0 0.45 240u 0.45 242u 0.55 250u 0.55 252u 0.35 260u 0.35 262u 0.45)
-VX2N   X2N   0     pwl(0 0.45 240u 0.45 242u 0.35 250u 0.35 252u 0.55 260u 0.55 262u 0.45)
+EX2P   X2P_CM 0    VCM   0    1
+VX2P   X2P   X2P_CM pwl(0 0 240u 0 242u 0.1 250u 0.1 252u -0.1 260u -0.1 262u 0)
+EX2N   X2N_CM 0    VCM   0    1
+VX2N   X2N   X2N_CM pwl(0 0 240u 0 242u -0.1 250u -0.1 252u 0.1 260u 0.1 262u 0)
 
 .control
 set num_threads=1

@@ -84,6 +84,28 @@ def test_deck_takes_the_corner_files(tmp_path):
     assert f".include {extract.ROOT}/benches/clock.spice" in lines
 
 
+def test_deck_sets_parameters_and_resolves_its_own_includes(tmp_path):
+    (tmp_path / "benches").mkdir()
+    source = tmp_path / "benches" / "bench.sp"
+    source.write_text("* title\n.include iref_source.spice\n.include /abs/x.spice\nR1 a 0 1\n.end\n")
+    lines = extract.deck_text(str(source), "/h.spice", "/c.spice", {"vcm": 0.4153}).splitlines()
+    assert lines[3] == ".param vcm = 0.4153"
+    assert f".include {tmp_path}/benches/iref_source.spice" in lines
+    assert ".include /abs/x.spice" in lines
+
+
+@pytest.mark.parametrize("printed", [{}, {"integ1_transfer": {}}, {"integ1_transfer": {"vcm": 1.1}},
+                                     {"integ1_transfer": {"vcm": 0.0}}])
+def test_vcm_for_the_comparator_must_be_printed_and_plausible(printed):
+    with pytest.raises(ValueError, match="vcm"):
+        extract.vcm_of(printed)
+
+
+@pytest.mark.parametrize("value", [0.39, 0.53])
+def test_vcm_for_the_comparator_passes_through(value):
+    assert extract.vcm_of({"integ1_transfer": {"vcm": value}}) == value
+
+
 def test_header_of_each_corner(tmp_path):
     for name, section in (("typ", "mos_tt"), ("slow", "mos_ss"), ("fast", "mos_ff")):
         path = tmp_path / f"{name}.spice"
