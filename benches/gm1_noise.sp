@@ -62,7 +62,11 @@ FOUTP  0     IOUT  VX1P  1
 FOUTN  IOUT  0     VX1N  1
 ROUT   IOUT  0     1 noisy=0
 
-.options klu=0
+* With the preset and fast-start legs off, their nodes are set only by
+* leakage, and at slow the operating point needs more than the default 100
+* iterations. At 100 it fell back to a transient operating point that left
+* the held gates 31 mV below VB1.
+.options klu=0 itl1=1000
 
 .control
 set num_threads=1
