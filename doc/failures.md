@@ -74,6 +74,24 @@ Each entry is a failure met while the design was built: what failed, its cause a
 18. **Load fast start 13 % high at fast.** The copy's drain sat at 0.9 V against its reference's 0.4 V. Fix: a cascode biased from two stacked reference diodes, with a weak pull-up during the preset, because the cascode's own bias loop rested at zero current at slow. A fast start mirrored from IT1 instead added 3840 um2 of gate to IT1, which then charged too slowly.
 19. **X1 swing error 0.23 % after the CMFB1 change.** With XMC0 split into 2 um fingers, the cascode-bias mirror's single 4 um finger took 4 % less current and the loads lost 10 mV of drain voltage. Fix: two 2 um fingers and 122 kOhm instead of 110 kOhm, 0.191 % at slow on the extracted core.
 20. **Controlled loads following the bitstream at typical (fourth attempt on the wake rows).** With 100 kOhm a pair, the sense pairs still steered most of their tails at a 75 mV swing of one output. Their VCM-side sources fell together by about 18 mV, the sense gates pulled VCM about 2 mV low within a cycle, and the controlled loads, which move about 0.8 % per mV of common-mode error, were 2.32 % off 10 us after release at typical (macro a, signoff sim of e366572). Fix: 500 kOhm a pair (rppd 0.5 x 960 um). The CM loop then crosses over at 35 to 48 kHz with 87 to 89 degrees of phase margin. In signoff sim runs of the wake bench on this change (extracted integ1) both wake rows are met at every corner, with worst figures of 4.0 mV and 1.78 % at slow, 2.1 mV and 0.33 % at typical, and 8.7 mV and 1.26 % at fast. The slower loop leaves the controlled loads still settling at slow and X1's common mode still recovering from the preset's end at fast, so half of each limit, which the first integrator was to keep in hand, is missed at slow and fast (signoff/pending, wake_margin).
+21. **Droop 7.02 mV at full scale (review U1).** The droop bench judged +200 mV and 0 V only, and the droop grows with the input. With +400, +200, 0 and -400 mV in one deck, the extracted integ1 droops 7.02 mV at fast, 85 C and 7.53 mV at fast devices, 1.08 V, 85 C against 5 mV, and 0.87 mV at slow, 85 C (`signoff sim` of benches/droop.sp at 333c039). Before the circuit was changed, the held node's leakage was broken down by device at fast, 85 C, with each held gate forced 96 mV (alpha times 200 mV) from its held value as at +400 mV, and the plates at the inputs. The schematic column comes from benches/droop_leak.sp (`signoff sim --schematic` through a configuration in build/ that adds the deck to wisp.toml, because signoff/ is not this deck's to edit). The extracted column comes from a one-off copy of the deck on the extracted netlist with a 0 V source at the gate terminals of the pair and of the hold switches. The table below gives the change of each path's current per volt of differential gate swing, per held gate.
+
+| Path | Schematic (pS) | Extracted (pS) |
+|---|---|---|
+| Pair, gate to source (channel 93 / 94, overlap 60 / 39) | 153 | 133 |
+| Pair, gate to drain (channel 89 / 89, overlap 144 / 94) | 233 | 183 |
+| Pair, gate to bulk | 0.0000 | 0.0000 |
+| Hold switch, subthreshold channel | 0.0003 | not split |
+| Hold switch, gate overlap tunnelling at the held end | 11.4 | not split |
+| Hold switch, GIDL | 0.0000 | not split |
+| Hold switch, junction at the held end | -0.1 | not split |
+| Hold switch, whole terminal | 19.5 | 13.6 |
+| Cin, Cg and the neutralising caps | 0 | 0 |
+| Total | 405.6 | 328.6 |
+| C_node, from the gate's admittance at 1 kHz | 18.2 pF | 18.5 pF |
+| C_node / g | 44.8 ms | 56.5 ms |
+
+The pair's gate tunnelling is 95 to 96 % of the total and the hold switch's 4 to 5 %. The switch's gate sits 0.72 V below its channel, so its subthreshold current, GIDL and junction change play no part, and the part of its terminal current that the model does not list under those names (8 pS on the schematic) is counted in the whole-terminal row. The kit's capacitors have no DC path, and the plates are driven by the inputs, so they add nothing. A series hold switch with a driven middle node could remove no more than the switch's 4 to 5 %. The pair's channel tunnelling follows its gate area and its overlap tunnelling its width (the extracted netlist's 8 fingers of 10 um carry less overlap tunnelling than the schematic's ng=8 device). Halving the pair's gate would halve its share, but the pair already takes 32 % of gm1_noise's power at fast, and a narrower pair also moves VB1 and the neutralising caps, which x1_swing holds within 0.003 % of its limit. The held node is therefore the lever (item 22).
 
 ## Layout of the first integrator
 
