@@ -63,10 +63,12 @@ FOUTN  IOUT  0     VX1N  1
 ROUT   IOUT  0     1 noisy=0
 
 * With the preset and fast-start legs off, their nodes are set only by
-* leakage, and at slow the operating point needs more than the default 100
-* iterations. At 100 it fell back to a transient operating point that left
-* the held gates 31 mV below VB1.
-.options klu=0 itl1=1000
+* leakage, and the operating point fell back to a transient one, which left
+* the held gates 31 mV below VB1 at slow. More iterations and a 1 TOhm shunt
+* on every node let it converge at every corner. The shunts, about ten of
+* them on each held gate with the kit's capacitor and MOS inner nodes, move
+* both held gates about 5 mV together, and the noise by under 0.1 %.
+.options klu=0 itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1
