@@ -64,50 +64,54 @@ XMINPP PLATE_P    PLATE_INB  INP  VDD  sg13_lv_pmos w=20u l=1u
 XMINNN PLATE_N    PLATE_IN   INN  VSS  sg13_lv_nmos w=10u l=1u
 XMINNP PLATE_N    PLATE_INB  INN  VDD  sg13_lv_pmos w=20u l=1u
 
-* Cin 10 pF, Cg 10 pF with the neutralization caps, alpha 0.49
-* Shot noise of the pair's gate tunnelling current on the held node sets the
-* noise at fast and 85 C, so the node is 20 pF rather than 10 pF. The larger
-* node also slows the droop.
-* Cin and Cg are eight equal units each, 1.242 pF a unit and 9.935 pF a cap.
-* Cin is 0.65 % low and Cg 0.65 % high, which lowers alpha by 0.65 %.
-XCINP1 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP2 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP3 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP4 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP5 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP6 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP7 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINP8 PLATE_P    GATE_P     cap_cmim w=28.72u l=28.72u
-XCINN1 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN2 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN3 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN4 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN5 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN6 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN7 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCINN8 PLATE_N    GATE_N     cap_cmim w=28.72u l=28.72u
-XCGP1  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP2  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP3  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP4  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP5  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP6  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP7  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGP8  GATE_P     VSS        cap_cmim w=28.72u l=28.72u
-XCGN1  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN2  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN3  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN4  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN5  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN6  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN7  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
-XCGN8  GATE_N     VSS        cap_cmim w=28.72u l=28.72u
+* Cin 33.8 pF and Cg 34.9 pF a side, alpha 0.483 as drawn
+* The pair's gate tunnelling sets the droop, and the held node's time
+* constant follows its size, so the node is 3.4 times the first cut's 20 pF,
+* which takes the droop at full scale from 7.0 to 2.2 mV at fast, 85 C. The
+* larger node also lowers the gate tunnelling shot noise. Cg's units are
+* 1.6 % wider than Cin's, so that the node's fixed share (pair, wiring and
+* the neutralising caps, which are not scaled with the units) leaves alpha
+* where the 20 pF node had it.
+* Eight units a cap, 4.222 pF for Cin and 4.358 pF for Cg.
+XCINP1 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP2 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP3 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP4 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP5 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP6 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP7 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINP8 PLATE_P    GATE_P     cap_cmim w=53u l=53u
+XCINN1 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN2 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN3 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN4 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN5 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN6 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN7 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCINN8 PLATE_N    GATE_N     cap_cmim w=53u l=53u
+XCGP1  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP2  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP3  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP4  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP5  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP6  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP7  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGP8  GATE_P     VSS        cap_cmim w=53.85u l=53.85u
+XCGN1  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN2  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN3  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN4  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN5  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN6  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN7  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
+XCGN8  GATE_N     VSS        cap_cmim w=53.85u l=53.85u
 
-* hold switches, W/L 1 for 5 kOhm at slow (0.1 us on the 20 pF node)
+* hold switches, W/L 4 to charge the 70 pF node from its sleep level in time
 * Opened with the gate at VSS, the channel sits at VB1 and the switch leaks at
-* negative VGS.
-XMHP   GATE_P     HOLD       VB1  VSS  sg13_lv_nmos w=4u l=4u
-XMHN   GATE_N     HOLD       VB1  VSS  sg13_lv_nmos w=4u l=4u
+* negative VGS. At 8/2 rather than 16/4 the overlap tunnelling, most of the
+* switch's leakage, doubles instead of growing fourfold.
+XMHP   GATE_P     HOLD       VB1  VSS  sg13_lv_nmos w=8u l=2u
+XMHN   GATE_N     HOLD       VB1  VSS  sg13_lv_nmos w=8u l=2u
 
 * ---------------------------------------------------------------------------
 * Gm1 pair
@@ -126,13 +130,16 @@ XMTN   SRC_N      IT1        VDD  VDD  sg13_lv_pmos w=100u l=20u ng=4
 XM1    X1N        GATE_P     SRC_P SRC_P sg13_lv_pmos w=80u l=2u ng=8
 XM2    X1P        GATE_N     SRC_N SRC_N sg13_lv_pmos w=80u l=2u ng=8
 
-* cross neutralization, 0.13 pF
+* cross neutralization, 0.39 pF
 * Each output feeds back to the held gate of the device that drives the other
-* output. The caps are four times the pair's drain overlap capacitance, so they
-* cancel that coupling and most of the output conductance of the pair and loads
-* as well. Larger caps turn the leak of the integrator negative at typical.
-XCNP   X1P        GATE_P     cap_cmim w=9.3u l=9.3u
-XCNN   X1N        GATE_N     cap_cmim w=9.3u l=9.3u
+* output. The caps cancel the pair's drain overlap coupling, and the gate
+* swing that they leave on the held node cancels most of the output
+* conductance of the pair and loads as well, so they follow the node's size.
+* With the 70 pF node the first cut's 0.13 pF left the X1 swing error at
+* 0.63 % at slow. At 16 um the integrator's leak at typical is reversed by
+* under 0.005 % of ID1, which is nil, and at 16.7 um by 0.065 %.
+XCNP   X1P        GATE_P     cap_cmim w=16u l=16u
+XCNN   X1N        GATE_N     cap_cmim w=16u l=16u
 
 * Rdeg 80 kOhm, set for ID1 = Gm1 x 0.4 V at typical
 XRDEG  SRC_P      SRC_N      VSS  rppd w=1u l=308.6u
@@ -324,15 +331,20 @@ XMVR   VB1        VB1        VB1_SRC VB1_SRC sg13_lv_pmos w=16u l=2u ng=2
 XMVS   VB1        VREF_N     VB1_FOOT VSS sg13_lv_nmos w=2u l=4u
 XMVSF  VB1_FOOT   BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
-* VB1 fast start, the same replica at 20 uA
+* VB1 fast start, the same replica at 80 uA
+* The held nodes sleep near VDD less a threshold and must reach VB1 between
+* VREF_N rising, about 2.5 us after release, and cycle 7. With the 70 pF node
+* the 20 uA leg of the first cut left them 0.24 V high when HOLD opened.
 * The leg is broken at its source, because opening the drain of this large
 * device kicks VB1 through its gate-drain capacitance just before HOLD opens.
-* The 14 kOhm resistor leaves about 1 kOhm for the switch.
-XMFV0  FAST_V1    FAST_VBB   VDD  VDD  sg13_lv_pmos w=2u l=0.13u
-XRFV   FAST_V1    FAST_V2    VSS  rppd w=2u l=108u
-XMFV1  VB1        VB1        FAST_V2 FAST_V2 sg13_lv_pmos w=320u l=2u ng=32
-XMFV2  FAST_V3    VREF_N     VSS  VSS  sg13_lv_nmos w=40u l=4u ng=20
-XMFV3  VB1        FAST_VB    FAST_V3 VSS sg13_lv_nmos w=1u l=0.13u
+* The 3.5 kOhm resistor leaves about 0.25 kOhm for the switch. At 4 um the
+* sink's switch left the held gates 5 mV further from their settled value at
+* typical.
+XMFV0  FAST_V1    FAST_VBB   VDD  VDD  sg13_lv_pmos w=8u l=0.13u
+XRFV   FAST_V1    FAST_V2    VSS  rppd w=8u l=108u
+XMFV1  VB1        VB1        FAST_V2 FAST_V2 sg13_lv_pmos w=1280u l=2u ng=128
+XMFV2  FAST_V3    VREF_N     VSS  VSS  sg13_lv_nmos w=160u l=4u ng=80
+XMFV3  VB1        FAST_VB    FAST_V3 VSS sg13_lv_nmos w=8u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Integrating capacitors and reset

@@ -112,6 +112,12 @@ CIN_ARRAY = ["dddddddddd",
              "dddddddddd"]
 CIN_KEY = {"A": "XCINP", "B": "XCINN", "C": "XCGP", "D": "XCGN"}
 
+# The ring's dummies are strips, which give every unit the same neighbours
+# for a fraction of the MIM area: with dummies of a unit's size the macro
+# exceeded the kit's recommended MIM area (MIM.gR, 174,800 um2). The strips
+# are as narrow as the neutralising caps in their corner allow.
+RING_MIN = 10.0
+
 C1_ARRAY = ["PNNP", "NPPN"]
 C1_KEY = {"P": "XC1P", "N": "XC1N"}
 
@@ -447,7 +453,7 @@ def mos_row(index, groups, devices, cells):
     return row
 
 
-def cap_unit(row, cell, x, size, top_net, bottom_net):
+def cap_unit(row, cell, x, width, height, top_net, bottom_net):
     row.place(cell, x, 0)
     # bottom plate through a Metal5 tab
     row.rect(METAL5, x + 1.0, -2.0, x + 2.0, 0)
@@ -455,9 +461,9 @@ def cap_unit(row, cell, x, size, top_net, bottom_net):
     row.pin("down", bottom_net, x + 1.5, -1.6, METAL4)
     # Top plate through a TopMetal1 tab onto a Metal5 pad of its own. Plates
     # leave upwards, so that no plate wire meets a held-gate wire.
-    xt = snap(x + size - 2.2)
+    xt = snap(x + width - 2.2)
     up = top_net.startswith("PLATE")
-    y0 = size if up else 0.0
+    y0 = height if up else 0.0
     sign = 1 if up else -1
     row.rect(TOPMETAL1, xt - 0.82, y0 + 3.9 * sign, xt + 0.82, y0 - 1.0 * sign)
     row.rect(METAL5, xt - 0.8, y0 + 3.7 * sign, xt + 0.8, y0 + 2.1 * sign)
@@ -467,23 +473,25 @@ def cap_unit(row, cell, x, size, top_net, bottom_net):
 
 
 def cap_row(index, segments, devices, cells):
-    """Cap units in runs of (names, unit size, left edge); None is a dummy.
+    """Cap units in runs of (units, left edge), each unit (name, width, height).
 
-    Only the first run sets the row's height: the later ones stand beside it
-    and may reach into the channel and row above, where nothing else lies.
+    A unit named None is a dummy with both plates on VSS. Only the first run
+    sets the row's height: the later ones stand beside it and may reach into
+    the channel and row above, where nothing else lies.
     """
     row = Row(f"row_{index}")
-    for number, (units, size, x) in enumerate(segments):
-        for name in units:
-            if name is None:
-                cap_unit(row, cells[("cmim", size)], x, size, "VSS", "VSS")
-            else:
-                top_net, bottom_net = devices[name]["nets"][:2]
-                cap_unit(row, cells[("cmim", size)], x, size, top_net, bottom_net)
-            x += size + CAP_GAP
+    for number, (units, x) in enumerate(segments):
+        for name, width, height in units:
+            nets = ("VSS", "VSS") if name is None else devices[name]["nets"][:2]
+            cap_unit(row, cells[("cmim", width, height)], x, width, height, *nets)
+            x += width + CAP_GAP
         if number == 0:
             row.height = row.extent()[1::2]
     return row
+
+
+def cap_size(device):
+    return snap(value(device["params"]["w"]) * 1e6)
 
 
 def resistor_group(row, x, names, devices, cells):
@@ -520,9 +528,25 @@ def resistor_shape(device):
 def build(devices):
     mos_rows = pack(devices)
 
-    cin_size = snap(value(devices["XCINP1"]["params"]["w"]) * 1e6)
-    c1_size = snap(value(devices["XC1P1"]["params"]["w"]) * 1e6)
-    cn_size = snap(value(devices["XCNP"]["params"]["w"]) * 1e6)
+    # Cg's units may be a little larger than Cin's; the ring's dummies take
+    # the mean, so that every row of the array has the same width.
+    cin_size = cap_size(devices["XCINP1"])
+    cg_size = cap_size(devices["XCGP1"])
+    dummy_size = snap((cin_size + cg_size) / 2)
+    c1_size = cap_size(devices["XC1P1"])
+    cn_size = cap_size(devices["XCNP"])
+
+    def unit(name):
+        size = cap_size(devices[name])
+        return (name, size, size)
+
+    ring_side = max(RING_MIN, snap(len(NEUTRALISING) * (cn_size + CAP_GAP) - CAP_GAP))
+    ring_end = max(RING_MIN, cn_size)
+
+    def dummy(row, column):
+        width = ring_side if column in (0, len(CIN_ARRAY[0]) - 1) else dummy_size
+        height = ring_end if row in (0, len(CIN_ARRAY) - 1) else dummy_size
+        return (None, width, height)
 
     specs = {}
     for name, device in devices.items():
@@ -533,8 +557,10 @@ def build(devices):
             shape = resistor_shape(device)
             _, w, segment, bends = shape
             specs[shape] = {"w": f"{w}u", "l": f"{segment}u", "b": bends}
-    for size in (cin_size, c1_size, cn_size):
-        specs[("cmim", size)] = {"w": f"{size}u", "l": f"{size}u"}
+    shapes = {(size, size) for size in (cin_size, cg_size, dummy_size, c1_size, cn_size)}
+    shapes |= {(w, h) for w in (ring_side, dummy_size) for h in (ring_end, dummy_size)}
+    for w, h in shapes:
+        specs[("cmim", w, h)] = {"w": f"{w}u", "l": f"{h}u"}
     names = {key: "_".join(str(v) for v in key).replace(".", "p") for key in specs}
     made = kit_cells([[names[k], k[0], p] for k, p in specs.items()])
     cells = {key: made[names[key]] for key in specs}
@@ -551,15 +577,16 @@ def build(devices):
     # C1 stands beside the Cin array, each of its rows beside two Cin rows.
     # The neutralising caps take the place of the last row's first dummy, a
     # corner of the ring, which keeps their held-gate wires short.
-    cin_width = len(CIN_ARRAY[0]) * (cin_size + CAP_GAP)
-    beside = {2: ([take(C1_KEY[c]) for c in C1_ARRAY[0]], c1_size, cin_width + 4.0),
-              4: ([take(C1_KEY[c]) for c in C1_ARRAY[1]], c1_size, cin_width + 4.0)}
+    cin_width = 2 * ring_side + (len(CIN_ARRAY[0]) - 2) * dummy_size + len(CIN_ARRAY[0]) * CAP_GAP
+    beside = {2: ([unit(take(C1_KEY[c])) for c in C1_ARRAY[0]], cin_width + 4.0),
+              4: ([unit(take(C1_KEY[c])) for c in C1_ARRAY[1]], cin_width + 4.0)}
     rows = []
     for index, pattern in enumerate(CIN_ARRAY):
-        row_units = [None if c == "d" else take(CIN_KEY[c]) for c in pattern]
-        segments = [(row_units, cin_size, 0.0)]
+        row_units = [dummy(index, column) if c == "d" else unit(take(CIN_KEY[c]))
+                     for column, c in enumerate(pattern)]
+        segments = [(row_units, 0.0)]
         if index == len(CIN_ARRAY) - 1:
-            segments = [(row_units[1:], cin_size, cin_size + CAP_GAP), (NEUTRALISING, cn_size, 0.0)]
+            segments = [(row_units[1:], ring_side + CAP_GAP), ([unit(n) for n in NEUTRALISING], 0.0)]
         if index in beside:
             segments.append(beside[index])
         rows.append(cap_row(len(rows), segments, devices, cells))
