@@ -138,6 +138,6 @@ The documents are listed below.
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
 | doc/datasheet.md | The datasheet, written by doc/datasheet.py (`make datasheet`) from the CI run of commit 1e1c073, with its plots doc/datasheet_*.png; generated, not edited by hand |
-| doc/integ1_layout.png | The drawn first integrator of commit 3b0279d, written by layout/plot.py |
+| doc/integ1_layout.png | The drawn first integrator of commit 2665d4d, written by layout/plot.py |
 | doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in a `signoff sim` run of the wake bench at slow on commit c6f066e, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |
