@@ -67,7 +67,7 @@ XMINNP PLATE_N    PLATE_INB  INN  VDD  sg13_lv_pmos w=20u l=1u
 * Cin 33.8 pF and Cg 34.9 pF a side, alpha 0.483 as drawn
 * The pair's gate tunnelling sets the droop, and the held node's time
 * constant follows its size, so the node is 3.4 times the first cut's 20 pF,
-* which takes the droop at full scale from 7.0 to 2.2 mV at fast, 85 C. The
+* which takes the droop at full scale from 7.0 to 2.1 mV at fast, 85 C. The
 * larger node also lowers the gate tunnelling shot noise. Cg's units are
 * 1.6 % wider than Cin's, so that the node's fixed share (pair, wiring and
 * the neutralising caps, which are not scaled with the units) leaves alpha
@@ -325,6 +325,11 @@ XMV1   VREF_N     IV1        VDD  VDD  sg13_lv_pmos w=4u l=10u
 XMV2   VREF_N     VREF_N     VSS  VSS  sg13_lv_nmos w=2u l=4u
 XMV2D  VREF_N     BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
+* fast-start reference, 1 uA, L 2 um to keep the sink's gate small
+XMV1F  VREF_F     IV1        VDD  VDD  sg13_lv_pmos w=4u l=10u
+XMV2F  VREF_F     VREF_F     VSS  VSS  sg13_lv_nmos w=1u l=2u
+XMV2FD VREF_F     BIAS_OFF   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
 * replica pair device at 1 uA, source 0.3 V below VDD through 300 kOhm
 XRVB   VDD        VB1_SRC    VSS  rppd w=0.5u l=577u
 XMVR   VB1        VB1        VB1_SRC VB1_SRC sg13_lv_pmos w=16u l=2u ng=2
@@ -333,17 +338,24 @@ XMVSF  VB1_FOOT   BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
 * VB1 fast start, the same replica at 80 uA
 * The held nodes sleep near VDD less a threshold and must reach VB1 between
-* VREF_N rising, about 2.5 us after release, and cycle 7. With the 70 pF node
-* the 20 uA leg of the first cut left them 0.24 V high when HOLD opened.
+* the bias rising, about 2.5 us after release, and cycle 7. With the 70 pF
+* node the 20 uA leg of the first cut left them 0.24 V high when HOLD opened.
 * The leg is broken at its source, because opening the drain of this large
 * device kicks VB1 through its gate-drain capacitance just before HOLD opens.
-* The 3.5 kOhm resistor leaves about 0.25 kOhm for the switch. At 4 um the
-* sink's switch left the held gates 5 mV further from their settled value at
-* typical.
+* The 3.5 kOhm resistor leaves about 0.25 kOhm for the switch.
+* The first cut's 20 uA sink stays on VREF_N, and the other 60 uA mirror a
+* reference of their own. With all 80 uA on VREF_N, which 1 uA charges, the
+* sink's 640 um2 of gate slowed VREF_N, and the held gates were 71 mV above
+* VB1's settled value at slow when HOLD opened half a microsecond early
+* (extracted). With all 80 uA on the reference of their own, VREF_N lost the
+* dip that the sink's switch gives it at cycle 7, which briefly lowers the
+* fixed loads, and X1's common mode at fast was 3 mV further from its final
+* value 10 us after release (schematic).
 XMFV0  FAST_V1    FAST_VBB   VDD  VDD  sg13_lv_pmos w=8u l=0.13u
 XRFV   FAST_V1    FAST_V2    VSS  rppd w=8u l=108u
 XMFV1  VB1        VB1        FAST_V2 FAST_V2 sg13_lv_pmos w=1280u l=2u ng=128
-XMFV2  FAST_V3    VREF_N     VSS  VSS  sg13_lv_nmos w=160u l=4u ng=80
+XMFV2  FAST_V3    VREF_N     VSS  VSS  sg13_lv_nmos w=40u l=4u ng=20
+XMFV4  FAST_V3    VREF_F     VSS  VSS  sg13_lv_nmos w=60u l=2u ng=60
 XMFV3  VB1        FAST_VB    FAST_V3 VSS sg13_lv_nmos w=8u l=0.13u
 
 * ---------------------------------------------------------------------------
