@@ -83,6 +83,28 @@ Each entry is a failure met while the design was built: what failed, its cause a
 18. **Load fast start 13 % high at fast.** The copy's drain sat at 0.9 V against its reference's 0.4 V. Fix: a cascode biased from two stacked reference diodes, with a weak pull-up during the preset, because the cascode's own bias loop rested at zero current at slow. A fast start mirrored from IT1 instead added 3840 um2 of gate to IT1, which then charged too slowly.
 19. **X1 swing error 0.23 % after the CMFB1 change.** With XMC0 split into 2 um fingers, the cascode-bias mirror's single 4 um finger took 4 % less current and the loads lost 10 mV of drain voltage. Fix: two 2 um fingers and 122 kOhm instead of 110 kOhm, 0.191 % at slow on the extracted core.
 20. **Controlled loads following the bitstream at typical (fourth attempt on the wake rows).** With 100 kOhm a pair, the sense pairs still steered most of their tails at a 75 mV swing of one output. Their VCM-side sources fell together by about 18 mV, the sense gates pulled VCM about 2 mV low within a cycle, and the controlled loads, which move about 0.8 % per mV of common-mode error, were 2.32 % off 10 us after release at typical (macro a, signoff sim of e366572). Fix: 500 kOhm a pair (rppd 0.5 x 960 um). The CM loop then crosses over at 35 to 48 kHz with 87 to 89 degrees of phase margin. In signoff sim runs of the wake bench on this change (extracted integ1) both wake rows are met at every corner, with worst figures of 4.0 mV and 1.78 % at slow, 2.1 mV and 0.33 % at typical, and 8.7 mV and 1.26 % at fast. The slower loop leaves the controlled loads still settling at slow and X1's common mode still recovering from the preset's end at fast, so half of each limit, which the first integrator was to keep in hand, is missed at slow and fast (signoff/pending, wake_margin).
+21. **Droop 7.02 mV at full scale (review U1).** The droop bench judged +200 mV and 0 V only, and the droop grows with the input. With +400, +200, 0 and -400 mV in one deck, the extracted integ1 droops 7.02 mV at fast, 85 C and 7.53 mV at fast devices, 1.08 V, 85 C against 5 mV, and 0.87 mV at slow, 85 C (`signoff sim` of benches/droop.sp at 333c039). Before the circuit was changed, the held node's leakage was broken down by device at fast, 85 C, with each held gate forced 96 mV (alpha times 200 mV) from its held value as at +400 mV, and the plates at the inputs. The schematic column comes from benches/droop_leak.sp (`signoff sim --schematic` through a configuration in build/ that adds the deck to wisp.toml, because signoff/ is not this deck's to edit). The extracted column comes from a one-off copy of the deck on the extracted netlist with a 0 V source at the gate terminals of the pair and of the hold switches. The table below gives the change of each path's current per volt of differential gate swing, per held gate.
+
+| Path | Schematic (pS) | Extracted (pS) |
+|---|---|---|
+| Pair, gate to source (channel 93 / 94, overlap 60 / 39) | 153 | 133 |
+| Pair, gate to drain (channel 89 / 89, overlap 144 / 94) | 233 | 183 |
+| Pair, gate to bulk | 0.0000 | 0.0000 |
+| Hold switch, subthreshold channel | 0.0003 | not split |
+| Hold switch, gate overlap tunnelling at the held end | 11.4 | not split |
+| Hold switch, GIDL | 0.0000 | not split |
+| Hold switch, junction at the held end | -0.1 | not split |
+| Hold switch, whole terminal | 19.5 | 13.6 |
+| Cin, Cg and the neutralising caps | 0 | 0 |
+| Total | 405.6 | 328.6 |
+| C_node, from the gate's admittance at 1 kHz | 18.2 pF | 18.5 pF |
+| C_node / g | 44.8 ms | 56.5 ms |
+
+The pair's gate tunnelling is 95 to 96 % of the total and the hold switch's 4 to 5 %. The switch's gate sits 0.72 V below its channel, so its subthreshold current, GIDL and junction change play no part, and the part of its terminal current that the model does not list under those names (8 pS on the schematic) is counted in the whole-terminal row. The kit's capacitors have no DC path, and the plates are driven by the inputs, so they add nothing. A series hold switch with a driven middle node could remove no more than the switch's 4 to 5 %. The pair's channel tunnelling follows its gate area and its overlap tunnelling its width (the extracted netlist's 8 fingers of 10 um carry less overlap tunnelling than the schematic's ng=8 device). Halving the pair's gate would halve its share, but the pair already takes 32 % of gm1_noise's power at fast, and a narrower pair also moves VB1 and the neutralising caps, which x1_swing holds within 0.003 % of its limit. The held node is therefore the lever (item 22).
+22. **Fix for item 21: a held node 3.4 times larger.** Cin and Cg were scaled together, from 9.9 pF each to 33.8 and 34.9 pF a side, eight units each. Cg's units are 1.6 % wider than Cin's, so that the parts of the node that were not scaled (the pair's gate, the wiring and the neutralising caps of item 24) leave alpha where it was: 0.4832 at typical on the extracted integ1, against 0.4832 before (0.4824 and 0.4839 at fast and slow, against 0.4814 and 0.4847). In `signoff sim` runs of the droop bench on the extracted integ1 the worst droop is 2.14 mV at fast, 85 C, 2.30 mV at fast devices, 1.08 V, 85 C and 0.31 mV at slow, 85 C (2.67, 2.93 and 0.35 mV on the schematic). The droop_leak deck on the new schematic gives 423 pS and 62.3 pF a held gate at fast, 85 C (the listed terms of item 23's hold switches are 23 pS of it), or 147 ms, and the extracted droop corresponds to about 187 ms. The macro's MIM area reached the kit's recommended maximum (Layout of the first integrator, 5). With items 23 and 24 in, the other first-integrator rows on the extracted integ1 read as follows: gm1_noise 32.7, 33.3 and 31.9 uVrms at typical, slow and fast, against 33.5, 33.6 and 35.3 before, because the larger node lowers the tunnelling shot noise; gm1_thd -67.33, -70.34 and -64.62 dBc, and -67.18 dBc for the worst of 20 samples; gm1_offset 3.15 mV for the worst of 20 samples. The offset's samples on the schematic are within 0.05 mV of those before the change (worst 3.81 against 3.79 mV); the extracted figure moves with the order in which the extracted devices take their draws (2.73 mV in the CI run of 1e1c073).
+23. **Held gates 0.24 V from VB1 when HOLD opened.** Asleep the held gates sit near VDD less a threshold, and VB1's fast start must bring them to VB1 between the bias rising, about 2.5 us after release, and cycle 7. With the 70 pF node, the 20 uA fast start and the 4/4 um hold switches left them 0.24 V above VB1's settled value at typical when HOLD opened (schematic, benches/hold_settle.sp, which starts asleep with the bias block and a 10 GOhm node shunt and is run through a configuration in build/ that adds it to wisp.toml). A fast start of 80 uA mirrored from VREF_N, with 8/2 um hold switches, left them 15 to 30 mV from the settled value at HOLD's nominal time, much as before the change, but its 640 um2 of sink gate slowed VREF_N, which 1 uA charges: with HOLD half a microsecond early, as EN's phase allows, the gates were 71 mV high at slow (extracted), and in the wake bench at slow (extracted) the held gates were 28 to 63 mV high and the CMFB-controlled loads 3.17 % off at 10 us (wake_bias missed). Fix: the fast start at 80 uA (replica four times as wide, a quarter of the resistor) with a sink that mirrors a 1 uA reference of its own at L = 2 um, and hold switches of 8/2 um, whose overlap tunnelling, most of their leakage, doubles rather than growing fourfold at 16/4 um. On the extracted integ1 the held gates are within 0.1 mV of VB1 when HOLD opens, and VB1 is 2.4, 10.9 and -4.1 mV from its settled value at typical, slow and fast, against 26.5, 31.2 and 20.9 mV before the change, and 30.6 mV at slow with HOLD half a microsecond early, against 59.6 mV. The wake bench at slow (extracted, `signoff sim`) reads 14 to 29 mV of held-gate error, wake_cm 4.43 mV and wake_bias 1.25 %, against 31 to 40 mV, 4.03 mV and 1.78 % on the circuit before the change. The fast start's larger switches and its reference leg raise the sleep current at fast, 85 C to 0.331 uA (analog share 0.147 uA), against 0.309 uA (0.125 uA) in the CI run of 1e1c073, and the reference leg takes 1 uA while the macro runs.
+24. **X1 swing error 0.63 % with the larger node.** The neutralising caps cancel the pair's drain overlap coupling, and the gate swing that they leave on the held node cancels most of the output conductance of the pair and loads. With the node 3.4 times larger, the 0.13 pF caps left a third of that swing, and x1_swing read 0.47, 0.63 and 0.64 % at typical, slow and fast (extracted). Fix: 16 um caps (0.39 pF), chosen from schematic runs at 14.1, 15.4, 15.8, 16.0, 16.1 and 16.7 um. At 15.8 um slow read 0.206 %, and from 16 um on the integrator's leak at typical is reversed, by under 0.005 % of ID1 at 16 um and by 0.065 % at 16.7 um. On the extracted integ1 x1_swing reads 0.003, 0.171 and 0.146 %, and gm1_fullscale 0.69, 0.49 and 0.95 %, at typical, slow and fast.
+25. **gm1_noise's operating point through the transient fallback.** With HOLD open, the preset and the fast-start legs are off and their nodes are set only by leakage. The deck's operating point at slow fell back to ngspice's transient one, which left the held gates 31 mV below VB1, against 14 mV above in the true operating point. More DC iterations (itl1 1000) were enough for the first cut, but after the change the operating point fell back at slow and fast on the extracted integ1. Fix: itl1 1000 with a 1 TOhm shunt on every node, which converges at every corner. The shunts move both held gates about 5 mV together (extracted, typical) and the noise by under 0.1 % (schematic, typical, slow and fast).
 
 ## Layout of the first integrator
 
@@ -90,6 +112,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 2. **First LVS.** It refused the ideal wire-load capacitors, and the bent rppd resistors came out 1 to 4 % long, because extraction counts each bend as 2 w + 0.18 um. Fix: the wire loads are gone from the schematic, and the segment lengths allow for the bends.
 3. **Asymmetric held gates.** An extra VSS shield at the inner edge of each channel half gave 434 fF on one held gate and 544 fF on the other. Fix: removed, 386 and 387 fF.
 4. **Hand-placed plate switches** raised the held-gate offset in droop to -12 to -17 uV and the area. Fix: back to the rule placement.
+5. **MIM area over the kit's recommendation.** With the held node 3.4 times larger and a ring of dummies of a unit's size, the macro held 199,840 um2 of MIM, against the 174,800 um2 that the kit's deck recommends for a chip (MIM.gR). Fix: the ring's dummies are strips as narrow as the neutralising caps in their corner allow (34.4 um at the sides, 16 um at the ends), which keep every unit's neighbours. The macro then holds 152,500 um2 of MIM, DRC is clean, and integ1 is 853 x 725 um.
 
 ## Second integrator
 
