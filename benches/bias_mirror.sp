@@ -116,6 +116,7 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * Points 20 to 120 span VDD-0.9 V to VDD-0.4 V, point 70 is VDD-0.65 V.
 dc VPIN -0.35 0.25 0.005
+rusage time
 let first = 20
 let last = 120
 let mid = 70
@@ -163,6 +164,7 @@ echo "x1_low_v = $&x1_low_v"
 * output voltage at which its mirror device still gives its current at
 * VDD-0.7 V within 0.5 %; the host's own 10 MOhm is added back.
 dc VHOSTDROP 0.02 0.7 0.005
+rusage time
 let host = i(vpintest) + v(host_test)/10meg
 let host_volts = v(host_test)
 let host_ref = host[length(host)-1]
@@ -186,6 +188,7 @@ echo "host_margin_v = $&host_margin_v"
 * VCM's source impedance, 1 A of test current
 * ---------------------------------------------------------------------------
 ac dec 10 100 1meg
+rusage time
 meas ac vcm_z_1k FIND vm(vcm_sweep) AT=1k
 let vcm_z_kohm = vcm_z_1k/1k
 echo "vcm_z_kohm = $&vcm_z_kohm"
@@ -196,11 +199,13 @@ echo "vcm_z_kohm = $&vcm_z_kohm"
 * ID1 is referred to the input through about 100 kOhm (0.4 V full scale / 4 uA).
 * The integrated noise is the current plot once each run ends.
 noise v(id1_noise) VPIN dec 20 100 8k
+rusage time
 let id1_noise_parms = 1e12*onoise_total
 let id1_noise_uv = 1e6*100k*onoise_total
 echo "id1_noise_parms = $&id1_noise_parms"
 echo "id1_noise_uv = $&id1_noise_uv"
 noise v(id1_quiet) VPIN dec 20 100 8k
+rusage time
 let id1_own_noise_parms = 1e12*onoise_total
 let id1_own_noise_uv = 1e6*100k*onoise_total
 echo "id1_own_noise_parms = $&id1_own_noise_parms"
@@ -210,6 +215,7 @@ echo "id1_own_noise_uv = $&id1_own_noise_uv"
 * Sleep, then wake with BIAS_ON rising at 5 us
 * ---------------------------------------------------------------------------
 tran 10n 25u 0 10n
+rusage time
 meas tran sleep_vdd_a AVG i(VDDWAKE) FROM=2u TO=4.9u
 meas tran sleep_pin_a AVG i(VPINWAKE) FROM=2u TO=4.9u
 meas tran sleep_pin_v AVG v(iref_wake) FROM=2u TO=4.9u

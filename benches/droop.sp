@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
+.include ../cells/bias.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and shared controls
@@ -10,7 +11,16 @@
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-VCM    VCM   0     0.45
+
+* VCM from the bias block with the host's reference source, shared by the
+* four cells; its current outputs sink from VDD
+.include iref_source.spice
+XREF   VDD 0 IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
+VTRIM  TRIM1 0     {vdd}
+VTRIM0 TRIM0 0     0
+XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
++      VDD VDD VDD VDD VDD VDD VDD VDD VCM bias
 
 * The controls start in their state just before cycle 0, with the bias on and
 * HOLD and PLATE_CM closed, because that state has an operating point. Asleep,
@@ -130,6 +140,7 @@ CX2NN400 X1NN400 0    2p
 set num_threads=1
 save v(xp400.gate_p) v(xp400.gate_n) v(xp200.gate_p) v(xp200.gate_n) v(xzero.gate_p) v(xzero.gate_n) v(xn400.gate_p) v(xn400.gate_n)
 tran 1u 1.01m 0 2u
+rusage time
 
 * differential held gates, sampled before the plates switch, 4 us after and 1 ms later
 let gate_p400 = v(xp400.gate_p) - v(xp400.gate_n)

@@ -73,6 +73,7 @@ ROUT   IOUT  0     1 noisy=0
 .control
 set num_threads=1
 noise v(IOUT) VIN dec 40 100 8k 1
+rusage time
 wrdata gm1_noise_density.txt noise1.inoise_spectrum
 setplot noise2
 let vn_uvrms = inoise_total * 1e6

@@ -70,6 +70,7 @@ save i(vx1p) i(vx1n) v(sig_p) v(sig_n) v(vcm)
 * Nothing is kept before 6.5 us, one clock after PLATE_IN closes, so that the
 * transfer fit sees no sample from the hold sequence.
 tran 0.25u 500u 6.5u 0.25u
+rusage time
 let iout = i(vx1p) - i(vx1n)
 let vin  = v(sig_p) - v(sig_n)
 wrdata gm1_range.txt vin iout

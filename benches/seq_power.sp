@@ -95,6 +95,7 @@ save v(vdd) v(en) v(vddl) v(clkc) v(clk_switched) v(clear_n)
 + v(xsw.cycle_0_) v(xsw.cycle_1_) v(xsw.cycle_2_) v(xsw.cycle_3_) v(xsw.cycle_4_) v(xsw.cycle_5_)
 + v(xsw.cycle_6_) v(xsw.cycle_7_) v(xsw.cycle_8_) v(xsw.cycle_9_) v(xsw.cycle_10_)
 tran 0.5n 3.2u 0 5n
+rusage time
 wrdata seq_power_up.txt v(vdd) v(en) v(vddl) v(clkc) v(clk_switched) v(clear_n)
 + v(bias_on) v(fast_load) v(fast_vb) v(hold) v(plate_cm) v(plate_in) v(reset) v(valid)
 + v(load_start_done) v(vb_start_done) v(hold_open) v(plate_cm_open) v(plate_in_closed)
@@ -105,6 +106,7 @@ wrdata seq_power_up.txt v(vdd) v(en) v(vddl) v(clkc) v(clk_switched) v(clear_n)
 alterparam powered = 1
 reset
 tran 0.5n 27u 0 5n
+rusage time
 wrdata seq_power.txt v(vdd) v(en) v(vddl) v(clkc) v(clk_switched) v(clear_n)
 + v(bias_on) v(fast_load) v(fast_vb) v(hold) v(plate_cm) v(plate_in) v(reset) v(valid)
 + v(load_start_done) v(vb_start_done) v(hold_open) v(plate_cm_open) v(plate_in_closed)

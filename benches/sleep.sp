@@ -18,6 +18,7 @@ XTOP   vdd 0 inp inn vcmi iref clk en
 set num_threads=1
 save i(vdd) i(vpiref) i(v.xtop.xcore.vpaon) i(v.xtop.xcore.vphdr) v(iref) v(valid) v(dout)
 tran 1n 12u 0 5n
+rusage time
 meas tran ivdd avg i(vdd) from=2u to=12u
 meas tran ipin avg i(vpiref) from=2u to=12u
 meas tran vpin avg v(iref) from=2u to=12u

@@ -48,6 +48,7 @@ set num_threads=1
 
 * pins from VDD - 0.7 V (ID1 at slow) to VDD - 0.4 V (IT1 at fast)
 dc VDROP 0.4 0.7 0.1
+rusage time
 
 * error of each code against (12 + code) / 16 of code 4, worst over the pins
 let trim_err_pct = 0

@@ -197,3 +197,105 @@ commit b8d1d12; the others are hand calculations from the plan.
      - The first of wake's two macros keeps its logic as transistors and
        alone gives active_uw
      - wake, active_uw from macro a and active_events_uw from macro b
+
+4. Fourth review
+----------------
+
+The landed design was read again against its full range, looking first for
+benches that judge it at a comfortable point. Each finding was confirmed by a
+run of the project's own deck, changed only as the failing case says, on the
+extracted integ1 of commit e97dc9c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The droop bench judged +200 mV and 0 V only, and the droop grows with
+       the input: 7.02 mV at fast, 85 C and 7.53 mV at fast devices, 1.08 V,
+       85 C at ±400 mV, against 5 mV
+     - Blocking
+     - The droop bench judges +400, +200, 0 and -400 mV. The held node's
+       leakage was broken down by device (the pair's gate tunnelling is 95
+       to 96 % of it), and the held node was made 3.4 times larger with alpha
+       kept (doc/failures.md, first integrator, 21 and 22)
+     - droop at slow and fast, 85 C, and the project row droop_low_supply at
+       fast devices, 1.08 V, 85 C, all on the extracted integ1
+   * - U2
+     - The first-integrator benches held X1 at an ideal 0.45 V, while the
+       bias block's VCM followed IREF and the rppd sheet (0.488 V at slow),
+       and x1_swing then read 0.28 to 0.30 % at slow
+     - Blocking
+     - VCM comes from a replica of the load stack plus a swing allowance,
+       through a source follower (cells/bias.spice), and every
+       first-integrator bench and model deck takes VCM from the bias block
+     - gm1_range, gm1_thd, gm1_offset, cmfb_stab and the model's decks with
+       the bias block at every corner; gm1_range at the crossings
+       (doc/crossings.md)
+   * - U3
+     - Asleep, the IREF shunt sank the host's whole 5 uA, which the sleep
+       figure left out
+     - Blocking
+     - IREF is high impedance asleep: a switch opened by BIAS_ON, footers
+       on the mirror and cascode gates, a clamp to VDD. The benches' reference
+       is a pMOS mirror with 10 MOhm and 5 pF (benches/iref_source.spice)
+     - sleep at fast, 85 C, counting VDD and the IREF pin and printing their
+       shares; wake at every corner with the pin starting from its sleep
+       voltage; active_uw counts the pin's power
+
+5. Fifth review
+---------------
+
+The answers to the fourth review, the CI budget and the two modes that come
+next were reviewed from the plan, the kit notes and the cells. Its figures
+are hand calculations. V4 and V5 belong to the chopped mode and the
+decimator, and are covered when those parts are built (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A high-impedance IREF left the mirror gates at VDD asleep, about
+       32 nA or more of gate tunnelling at fast, 85 C
+     - Blocking
+     - The pin switch separates the pin from the cascode line, and footers
+       hold the mirror gates and the cascode line at VSS
+     - sleep at fast, 85 C (IREF share printed); bias_mirror prints the
+       block's own sleep currents from VDD and from the pin
+   * - V2
+     - A ratio of the pair's replica source voltage cannot centre X1 (0.39 V
+       at slow)
+     - Risk
+     - VCM from the load-stack replica, which does not follow VDD
+     - gm1_range at every corner and crossing with the bias block's VCM,
+       which it prints
+   * - V3
+     - A series hold switch whose middle node sits at VB1 keeps 96 % of its
+       leakage at full scale
+     - Risk
+     - Not used. The breakdown put the hold switch at 4 to 5 % of the held
+       node's leakage, so the node was scaled instead
+     - droop at ±400 mV at slow and fast, 85 C and at fast devices, 1.08 V,
+       85 C; benches/droop_leak.sp for the breakdown
+   * - V4
+     - The loads sit outside the chopper, and their mismatch sets the
+       chopped offset
+     - Blocking for the chopped mode
+     - A third chopper at the load cascodes' sources
+     - Not built yet (signoff/pending, chopped mode)
+   * - V5
+     - A full-scale span wraps in 25-bit registers
+     - Blocking for the decimator
+     - 26-bit registers, saturation to 25 bits
+     - Not built yet (signoff/pending, decimator)
