@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/integ1.spice
+.include ../cells/bias.spice
 
 .param alpha = 0.48
 .param swing = 0.2
@@ -15,7 +16,16 @@
 
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
-VCM    VCM   0     0.45
+
+* VCM from the bias block with the host's reference source; its current
+* outputs sink from VDD
+.include iref_source.spice
+XREF   VDD 0 IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
+VTRIM  TRIM1 0     {vdd}
+VTRIM0 TRIM0 0     0
+XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0
++      VDD VDD VDD VDD VDD VDD VDD VDD VCM bias
 
 IIT1   IT1   0     5u
 RIT1   IT1   0     10meg

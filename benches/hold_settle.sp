@@ -12,9 +12,9 @@
 VDD    VDD   0     {vdd}
 VCMI   VCMI  0     0.6
 
-IREF   VDD   IREF  5u
-RREF   IREF  0     10meg
-CREF   IREF  0     5p
+.include iref_source.spice
+XREF   VDD 0 IREF_HOST iref_source
+VPIREF IREF_HOST IREF 0
 VTRIM  TRIM1 0     {vdd}
 VTRIM0 TRIM0 0     0
 XBIAS  VDD 0 IREF BIAS_ON TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0 TRIM1 TRIM0 TRIM0

@@ -101,7 +101,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 | C_node / g | 44.8 ms | 56.5 ms |
 
 The pair's gate tunnelling is 95 to 96 % of the total and the hold switch's 4 to 5 %. The switch's gate sits 0.72 V below its channel, so its subthreshold current, GIDL and junction change play no part, and the part of its terminal current that the model does not list under those names (8 pS on the schematic) is counted in the whole-terminal row. The kit's capacitors have no DC path, and the plates are driven by the inputs, so they add nothing. A series hold switch with a driven middle node could remove no more than the switch's 4 to 5 %. The pair's channel tunnelling follows its gate area and its overlap tunnelling its width (the extracted netlist's 8 fingers of 10 um carry less overlap tunnelling than the schematic's ng=8 device). Halving the pair's gate would halve its share, but the pair already takes 32 % of gm1_noise's power at fast, and a narrower pair also moves VB1 and the neutralising caps, which x1_swing holds within 0.003 % of its limit. The held node is therefore the lever (item 22).
-22. **Fix for item 21: a held node 3.4 times larger.** Cin and Cg were scaled together, from 9.9 pF each to 33.8 and 34.9 pF a side, eight units each. Cg's units are 1.6 % wider than Cin's, so that the parts of the node that were not scaled (the pair's gate, the wiring and the neutralising caps of item 24) leave alpha where it was: 0.4832 at typical on the extracted integ1, against 0.4832 before (0.4824 and 0.4839 at fast and slow, against 0.4814 and 0.4847). In `signoff sim` runs of the droop bench on the extracted integ1 the worst droop is 2.14 mV at fast, 85 C, 2.30 mV at fast devices, 1.08 V, 85 C and 0.31 mV at slow, 85 C (2.67, 2.93 and 0.35 mV on the schematic). The droop_leak deck on the new schematic gives 423 pS and 62.3 pF a held gate at fast, 85 C (the listed terms of item 23's hold switches are 23 pS of it), or 147 ms, and the extracted droop corresponds to about 187 ms. The macro's MIM area reached the kit's recommended maximum (Layout of the first integrator, 5). With items 23 and 24 in, the other first-integrator rows on the extracted integ1 read as follows: gm1_noise 32.7, 33.3 and 31.9 uVrms at typical, slow and fast, against 33.5, 33.6 and 35.3 before, because the larger node lowers the tunnelling shot noise; gm1_thd -67.33, -70.34 and -64.62 dBc, and -67.18 dBc for the worst of 20 samples; gm1_offset 3.15 mV for the worst of 20 samples. The offset's samples on the schematic are within 0.05 mV of those before the change (worst 3.81 against 3.79 mV); the extracted figure moves with the order in which the extracted devices take their draws (2.73 mV in the CI run of 1e1c073).
+22. **Fix for item 21: a held node 3.4 times larger.** Cin and Cg were scaled together, from 9.9 pF each to 33.8 and 34.9 pF a side, eight units each. Cg's units are 1.6 % wider than Cin's, so that the parts of the node that were not scaled (the pair's gate, the wiring and the neutralising caps of item 24) leave alpha where it was: 0.4832 at typical on the extracted integ1, against 0.4832 before (0.4824 and 0.4839 at fast and slow, against 0.4814 and 0.4847). In `signoff sim` runs of the droop bench on the extracted integ1 the worst droop is 2.14 mV at fast, 85 C, 2.30 mV at fast devices, 1.08 V, 85 C and 0.31 mV at slow, 85 C (2.67, 2.93 and 0.35 mV on the schematic). The droop_leak deck on the new schematic gives 423 pS and 62.3 pF a held gate at fast, 85 C (the listed terms of item 23's hold switches are 23 pS of it), or 147 ms, and the extracted droop corresponds to about 187 ms. With VCM from the bias block (0.464 V) in place of the deck's ideal 0.45 V, the same deck gives 417 pS and 62.3 pF, or 149 ms (`signoff sim signoff/wisp.toml droop_leak --corner fast --at temp=85 --schematic`). The macro's MIM area reached the kit's recommended maximum (Layout of the first integrator, 5). With items 23 and 24 in, the other first-integrator rows on the extracted integ1 read as follows: gm1_noise 32.7, 33.3 and 31.9 uVrms at typical, slow and fast, against 33.5, 33.6 and 35.3 before, because the larger node lowers the tunnelling shot noise; gm1_thd -67.33, -70.34 and -64.62 dBc, and -67.18 dBc for the worst of 20 samples; gm1_offset 3.15 mV for the worst of 20 samples. The offset's samples on the schematic are within 0.05 mV of those before the change (worst 3.81 against 3.79 mV); the extracted figure moves with the order in which the extracted devices take their draws (2.73 mV in the CI run of 1e1c073).
 23. **Held gates 0.24 V from VB1 when HOLD opened.** Asleep the held gates sit near VDD less a threshold, and VB1's fast start must bring them to VB1 between the bias rising, about 2.5 us after release, and cycle 7. With the 70 pF node, the 20 uA fast start and the 4/4 um hold switches left them 0.24 V above VB1's settled value at typical when HOLD opened (schematic, benches/hold_settle.sp, which starts asleep with the bias block and a 10 GOhm node shunt and is run through a configuration in build/ that adds it to wisp.toml). A fast start of 80 uA mirrored from VREF_N, with 8/2 um hold switches, left them 15 to 30 mV from the settled value at HOLD's nominal time, much as before the change, but its 640 um2 of sink gate slowed VREF_N, which 1 uA charges: with HOLD half a microsecond early, as EN's phase allows, the gates were 71 mV high at slow (extracted), and in the wake bench at slow (extracted) the held gates were 28 to 63 mV high and the CMFB-controlled loads 3.17 % off at 10 us (wake_bias missed). Fix: the fast start at 80 uA (replica four times as wide, a quarter of the resistor) with a sink that mirrors a 1 uA reference of its own at L = 2 um, and hold switches of 8/2 um, whose overlap tunnelling, most of their leakage, doubles rather than growing fourfold at 16/4 um. On the extracted integ1 the held gates are within 0.1 mV of VB1 when HOLD opens, and VB1 is 2.4, 10.9 and -4.1 mV from its settled value at typical, slow and fast, against 26.5, 31.2 and 20.9 mV before the change, and 30.6 mV at slow with HOLD half a microsecond early, against 59.6 mV. The wake bench at slow (extracted, `signoff sim`) reads 14 to 29 mV of held-gate error, wake_cm 4.43 mV and wake_bias 1.25 %, against 31 to 40 mV, 4.03 mV and 1.78 % on the circuit before the change. The fast start's larger switches and its reference leg raise the sleep current at fast, 85 C to 0.331 uA (analog share 0.147 uA), against 0.309 uA (0.125 uA) in the CI run of 1e1c073, and the reference leg takes 1 uA while the macro runs.
 24. **X1 swing error 0.63 % with the larger node.** The neutralising caps cancel the pair's drain overlap coupling, and the gate swing that they leave on the held node cancels most of the output conductance of the pair and loads. With the node 3.4 times larger, the 0.13 pF caps left a third of that swing, and x1_swing read 0.47, 0.63 and 0.64 % at typical, slow and fast (extracted). Fix: 16 um caps (0.39 pF), chosen from schematic runs at 14.1, 15.4, 15.8, 16.0, 16.1 and 16.7 um. At 15.8 um slow read 0.206 %, and from 16 um on the integrator's leak at typical is reversed, by under 0.005 % of ID1 at 16 um and by 0.065 % at 16.7 um. On the extracted integ1 x1_swing reads 0.003, 0.171 and 0.146 %, and gm1_fullscale 0.69, 0.49 and 0.95 %, at typical, slow and fast.
 25. **gm1_noise's operating point through the transient fallback.** With HOLD open, the preset and the fast-start legs are off and their nodes are set only by leakage. The deck's operating point at slow fell back to ngspice's transient one, which left the held gates 31 mV below VB1, against 14 mV above in the true operating point. More DC iterations (itl1 1000) were enough for the first cut, but after the change the operating point fell back at slow and fast on the extracted integ1. Fix: itl1 1000 with a 1 TOhm shunt on every node, which converges at every corner. The shunts move both held gates about 5 mV together (extracted, typical) and the noise by under 0.1 % (schematic, typical, slow and fast).
