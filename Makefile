@@ -145,7 +145,7 @@ build/model/params_%.json: $(MODEL_INPUTS)
 # ---------------------------------------------------------------------------
 # Block benches at the crossings of benches/crossings.toml, outside CI, one
 # run a bench and corner in build/crossings; make -j2 crossings runs two at once.
-CROSSING_BENCHES := cmfb_stab gm1_range gm1_thd gm1_noise droop trim
+CROSSING_BENCHES := cmfb_stab gm1_range gm1_thd gm1_noise droop trim bias_mirror
 CROSSING_CORNERS := ss_hot ff_cold ff_low_hot ss_rc_fast ff_rc_slow
 CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),crossing/$(b)/$(c)))
 

@@ -58,6 +58,15 @@ RES_GAP       = 2.0
 MATCHED = ["GATE_", "PLATE_", "X1"]
 MATCHED_NETS = {stem + end for stem in MATCHED for end in "PN"}
 
+# Full-swing logic nets. Their tracks sit together behind a VSS shield and
+# their spines stand apart, because YN's track beside VLOAD's (31 fF) and
+# its spine beside VREF_N's (15 fF) moved the fixed loads 1.5 % with every
+# change of the bitstream on the extracted core.
+SWITCHED = set(("YP YN STEER_P STEER_N STEER_PA STEER_NA RESET HOLD BIAS_ON BIAS_OFF "
+                "PLATE_CM PLATE_CMB PLATE_IN PLATE_INB FAST_VB FAST_VBB PRESET PRESETB "
+                "PRESET_M").split())
+SWITCHED_GAP  = 10.0
+
 PORTS = ("VDD VSS INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1 BIAS_ON FAST_VB "
          "HOLD PLATE_CM PLATE_IN RESET YP YN").split()
 
@@ -624,7 +633,7 @@ def assemble(rows):
         pairs = sorted(n[:-1] for n in nets if n.endswith("P") and n[:-1] + "N" in nets)
         pairs.sort(key=lambda stem: not stem.startswith("GATE"))
         paired = {stem + end for stem in pairs for end in "PN"}
-        middle = sorted(n for n in nets if n not in paired)
+        middle = sorted((n for n in nets if n not in paired), key=lambda n: (n in SWITCHED, n))
         ordered = [stem + "P" for stem in pairs] + middle + [stem + "N" for stem in reversed(pairs)]
 
         # A VSS shield between a matched net and any other signal. A held gate
@@ -638,8 +647,10 @@ def assemble(rows):
         shielded = ordered[:1]
         for net in ordered[1:]:
             last = shielded[-1]
-            if ("VSS" not in (last, net) and stem(last) != stem(net) and not own_plate(last, net)
-                    and any(n in MATCHED_NETS for n in (last, net))):
+            quiet = "VSS" in (last, net) or last.startswith("VSS/")
+            if not quiet and ((stem(last) != stem(net) and not own_plate(last, net)
+                               and any(n in MATCHED_NETS for n in (last, net)))
+                              or (last in SWITCHED) != (net in SWITCHED)):
                 shielded.append(f"VSS/{len(shielded)}")
             shielded.append(net)
         return shielded
@@ -702,10 +713,13 @@ def assemble(rows):
                 spine_x[net] = snap(x)
                 x -= SPINE_PITCH
         x -= PAIR_GAP
-    for net in spine_nets:
-        if net not in spine_x:
-            spine_x[net] = snap(x)
-            x -= SPINE_PITCH
+    for switched in (False, True):
+        if switched:
+            x -= SWITCHED_GAP
+        for net in spine_nets:
+            if net not in spine_x and (net in SWITCHED) == switched:
+                spine_x[net] = snap(x)
+                x -= SPINE_PITCH
     spine_y = defaultdict(list)
     for (channel, side, track), xs in spans.items():
         yt = tracks[(channel, side, track)]

@@ -42,6 +42,7 @@ Each entry is a failure met while the design was built: what failed, its cause a
 1. **Wrong decisions at 1 mV.** The first cut decided 1 mV inputs wrongly at slow and alternately at typical. The trapezoidal rule rang from step to step at the latch's metastable point, and the SR latch's state-dependent Miller load kicked OUTP and OUTN unequally. Fix: Gear integration for every run, and gates between OUTP/OUTN and the latch so that both see equal loads.
 2. **Latch stuck at its midpoint.** A smaller, longer tail (1/0.5 um) left the regenerative pair without enough current, and the outputs sat at 0.53 V for a whole evaluation. Fix: the tail is back at 4/0.13 um.
 3. **84 uA asleep.** The NAND latch with both inputs high has a metastable midpoint, which the operating point found and kept, with crowbar current in the latch and drivers. Fix: a RESET input forces the latch low in sleep and reset through the NOR gate ahead of it.
+4. **Model extraction stopped at fast.** In the CI run of 4e248d9 the model and agreement benches printed nothing at fast: the comparator deck, with X2's common mode now at the bias block's VCM (0.481 V at fast), stopped with timestep too small at the rising clock edge at 11.1 us. A 0.9 ns and a 0.5 ns step limit stopped it too (at 11.1 us and 212.85 us). Fix: the comparator deck runs Gear at reltol 1e-4, as the kit notes advise; at typical its offset and delay moved by under 0.01 mV and 0.003 ns.
 
 ## Bias
 
@@ -113,6 +114,7 @@ The pair's gate tunnelling is 95 to 96 % of the total and the hold switch's 4 to
 3. **Asymmetric held gates.** An extra VSS shield at the inner edge of each channel half gave 434 fF on one held gate and 544 fF on the other. Fix: removed, 386 and 387 fF.
 4. **Hand-placed plate switches** raised the held-gate offset in droop to -12 to -17 uV and the area. Fix: back to the rule placement.
 5. **MIM area over the kit's recommendation.** With the held node 3.4 times larger and a ring of dummies of a unit's size, the macro held 199,840 um2 of MIM, against the 174,800 um2 that the kit's deck recommends for a chip (MIM.gR). Fix: the ring's dummies are strips as narrow as the neutralising caps in their corner allow (34.4 um at the sides, 16 um at the ends), which keep every unit's neighbours. The macro then holds 152,500 um2 of MIM, DRC is clean, and integ1 is 853 x 725 um.
+6. **Fixed loads moving with the bitstream.** In the CI run of 4e248d9 wake_bias read 2.38 % at typical and 2.54 % at fast on the extracted core, where the schematic read 0.33 % before. The fixed loads stepped by 1.5 % at every change of DOUT and relaxed over a few clocks: the layout ran YN's track beside VLOAD's for about 280 um (31 fF) and YN's spine beside VREF_N's (15 fF), so each edge of YN moved VLOAD by 1.3 mV. With those two capacitors taken out of a copy of the extracted netlist, a 16 us run of the wake deck's macro b at typical held the fixed loads within 0.04 % from cycle to cycle, against 2.5 %. Fix: the layout script puts the full-swing logic nets together in each channel behind a VSS shield and their spines 10 um apart from the others. The coupling from logic nets to other signal nets fell from 1234 fF to 124 fF in all (PRESET to VB1 from 65 fF to 2 fF), integ1 grew to 863 x 732 um, and DRC and LVS are clean. In `signoff sim` runs of the wake bench on this layout the fixed loads are within 0.05 to 0.23 % at 10 us, and slow and typical meet both wake rows; fast still misses (First integrator, 26).
 
 ## Second integrator
 
