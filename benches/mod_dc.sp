@@ -9,12 +9,11 @@
 .param t_en     = 1u
 .include macro_sources.spice
 
-* The configuration's reltol of 3e-4 stopped this deck at slow (timestep too
-* small 9.1 us after the start) with integ1's Rdeg mistyped tenfold, in the
-* model bench's run at 0 V of the planted fault rdeg_decimal_point, so that
-* the fault's SNDR went unread. 1e-4, as in the wake and block decks, ran it
-* through (doc/failures.md, whole circuit, 14).
-.options reltol=1e-4
+* KLU at the configuration's reltol of 3e-4. The planted Rdeg fault, whose
+* run at slow needed 1e-4 (doc/failures.md, whole circuit, 14), now runs
+* the model bench alone. KLU took the run at typical from 581 s to 391 s
+* of CPU at 3e-4, with the same mean (whole circuit, 15).
+.options reltol=3e-4 klu
 
 XTOP   vdd 0 inp inn vcmi iref clk en
 +      t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0

@@ -9,6 +9,9 @@
 .param t_en     = 1u
 .include macro_sources.spice
 
+* KLU, as in mod_dc (doc/failures.md, whole circuit, 15)
+.options klu
+
 XTOP   vdd 0 inp inn vcmi iref clk en
 +      t1 t0 t0 t1 t0 t0 t1 t0 t0 t1 t0 t0
 +      dout valid wisp_events
