@@ -212,7 +212,10 @@ XMFL0  FAST_L1    FAST_L0    VDD  VDD  sg13_lv_pmos w=40u l=4u ng=8
 * Both switches pass about 0.45 V, so they are long-L devices, whose lower
 * threshold keeps them on at slow.
 XMFL1  FAST_L1    PRESET     FAST_L2 VSS sg13_lv_nmos w=4u l=1u
-XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=80u l=40u ng=10
+* 8.16 um fingers, 2 % wider than the reference diode's, because with equal
+* fingers the fixed loads ended the preset 1.7 % above their final current at
+* fast and X1's common mode fell 6 mV when it ended.
+XMFL2  FAST_L2    FAST_L2    VSS  VSS  sg13_lv_nmos w=81.6u l=40u ng=10
 XMFL3  FAST_L2    PRESET     VLOAD VSS sg13_lv_nmos w=4u l=1u
 
 * cascode bias, 1 uA from IC1, load replica plus 0.13 V across the resistor
@@ -247,21 +250,19 @@ XMCTA2 CM_SA2     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
 XMCTB1 CM_SB1     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
 XMCTB2 CM_SB2     IC1        VDD  VDD  sg13_lv_pmos w=2u l=8u
 
-* degeneration, 500 kOhm per pair
+* degeneration, 200 kOhm per pair
 * Each pair sees one output's swing of up to 100 mV, which steered the plain
 * weak-inversion pairs fully at slow, so the common-mode gain fell with the
 * bitstream and the controlled loads followed it by 5 to 9 %. The resistors
 * widen the linear range and carry no current at balance, so the tails keep
 * their headroom.
-* At 100 kOhm the pairs still steered most of their tails at a 75 mV swing,
-* and the VCM-side sources fell together by about 18 mV. Through the sense
-* gates this pulled VCM 2 mV low within a clock cycle, and the controlled
-* loads, which moved 0.8 % per mV of common-mode error, were 2.2 % high 10 us
-* after release at typical. At 500 kOhm the CM loop crosses over at 35 to
-* 48 kHz instead of about 100 kHz, and X1 settles about 1 mV further below
-* VCM at typical.
-XRSA   CM_SA1     CM_SA2     VSS  rppd w=0.5u l=960u
-XRSB   CM_SB1     CM_SB2     VSS  rppd w=0.5u l=960u
+* 500 kOhm was chosen while YN's track coupled to VLOAD and moved the loads
+* with the bitstream. With the logic tracks shielded, that loop (35 to 48 kHz)
+* left X1's common mode 12 mV low 10 us after release at fast, recovering
+* from the preset's end. At 200 kOhm it crosses over at 66 to 82 kHz with
+* 83 to 85 degrees of phase margin.
+XRSA   CM_SA1     CM_SA2     VSS  rppd w=0.5u l=384u
+XRSB   CM_SB1     CM_SB2     VSS  rppd w=0.5u l=384u
 
 * sense pairs, weak inversion for headroom at X1 common mode 0.45 V
 XMSA1  VSS        X1P        CM_SA1 CM_SA1 sg13_lv_pmos w=20u l=2u ng=2

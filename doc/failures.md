@@ -107,6 +107,7 @@ The pair's gate tunnelling is 95 to 96 % of the total and the hold switch's 4 to
 23. **Held gates 0.24 V from VB1 when HOLD opened.** Asleep the held gates sit near VDD less a threshold, and VB1's fast start must bring them to VB1 between the bias rising, about 2.5 us after release, and cycle 7. With the 70 pF node, the 20 uA fast start and the 4/4 um hold switches left them 0.24 V above VB1's settled value at typical when HOLD opened (schematic, benches/hold_settle.sp, which starts asleep with the bias block and a 10 GOhm node shunt and is run through a configuration in build/ that adds it to wisp.toml). A fast start of 80 uA mirrored from VREF_N, with 8/2 um hold switches, left them 15 to 30 mV from the settled value at HOLD's nominal time, much as before the change, but its 640 um2 of sink gate slowed VREF_N, which 1 uA charges: with HOLD half a microsecond early, as EN's phase allows, the gates were 71 mV high at slow (extracted), and in the wake bench at slow (extracted) the held gates were 28 to 63 mV high and the CMFB-controlled loads 3.17 % off at 10 us (wake_bias missed). Fix: the fast start at 80 uA (replica four times as wide, a quarter of the resistor) with a sink that mirrors a 1 uA reference of its own at L = 2 um, and hold switches of 8/2 um, whose overlap tunnelling, most of their leakage, doubles rather than growing fourfold at 16/4 um. On the extracted integ1 the held gates are within 0.1 mV of VB1 when HOLD opens, and VB1 is 2.4, 10.9 and -4.1 mV from its settled value at typical, slow and fast, against 26.5, 31.2 and 20.9 mV before the change, and 30.6 mV at slow with HOLD half a microsecond early, against 59.6 mV. The wake bench at slow (extracted, `signoff sim`) reads 14 to 29 mV of held-gate error, wake_cm 4.43 mV and wake_bias 1.25 %, against 31 to 40 mV, 4.03 mV and 1.78 % on the circuit before the change. The fast start's larger switches and its reference leg raise the sleep current at fast, 85 C to 0.331 uA (analog share 0.147 uA), against 0.309 uA (0.125 uA) in the CI run of 1e1c073, and the reference leg takes 1 uA while the macro runs.
 24. **X1 swing error 0.63 % with the larger node.** The neutralising caps cancel the pair's drain overlap coupling, and the gate swing that they leave on the held node cancels most of the output conductance of the pair and loads. With the node 3.4 times larger, the 0.13 pF caps left a third of that swing, and x1_swing read 0.47, 0.63 and 0.64 % at typical, slow and fast (extracted). Fix: 16 um caps (0.39 pF), chosen from schematic runs at 14.1, 15.4, 15.8, 16.0, 16.1 and 16.7 um. At 15.8 um slow read 0.206 %, and from 16 um on the integrator's leak at typical is reversed, by under 0.005 % of ID1 at 16 um and by 0.065 % at 16.7 um. On the extracted integ1 x1_swing reads 0.003, 0.171 and 0.146 %, and gm1_fullscale 0.69, 0.49 and 0.95 %, at typical, slow and fast.
 25. **gm1_noise's operating point through the transient fallback.** With HOLD open, the preset and the fast-start legs are off and their nodes are set only by leakage. The deck's operating point at slow fell back to ngspice's transient one, which left the held gates 31 mV below VB1, against 14 mV above in the true operating point. More DC iterations (itl1 1000) were enough for the first cut, but after the change the operating point fell back at slow and fast on the extracted integ1. Fix: itl1 1000 with a 1 TOhm shunt on every node, which converges at every corner. The shunts move both held gates about 5 mV together (extracted, typical) and the noise by under 0.1 % (schematic, typical, slow and fast).
+26. **Wake at fast after the logic tracks were shielded (fifth attempt on the wake rows).** With Layout 6 in, the wake bench met both rows at slow and typical (1.7 and 5.5 mV, 0.21 and 1.70 %), but at fast X1's common mode was 10.6 and 11.4 mV off and the controlled loads 2.16 and 2.42 % off 10 us after release (macros a and b, `signoff sim` of f526c71). A 9 us run of macro b at fast showed X1's common mode 12 to 20 mV below VCM while the preset held it, with the tails still 10 % low at 4 us, and falling a further 6 mV once the preset ended, from where CMFB1 at 500 kOhm recovered with a time constant of about 8 us. The fixed loads ended the preset 1.7 % above their final current, because the load fast start's diode runs at 4 % more current density than the reference at the design values. Three variants were run on the wake bench at typical and fast on the extracted core: CMFB1 at 200 kOhm (4.8 and 5.5 mV, 1.61 and 2.01 % at fast), the same with the preset's tail doubled and its mirror at L = 4 um (3.6 and 4.3 mV, 1.80 and 1.63 %), and the same with the load fast start's diode 2 % wider (4.2 and 4.7 mV, 1.15 and 1.44 %; at typical, macro b, 1.8 mV and 0.25 %). Fix: the last, which leaves the preset alone. Both rows are met at every corner, but at fast the controlled loads keep less than half of wake_bias's limit in hand (signoff/pending, wake_margin).
 
 ## Layout of the first integrator
 
