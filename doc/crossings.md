@@ -136,20 +136,20 @@ x1_swing is now met at ff_rc_slow, where it read 0.322 %, and still misses at ss
 
 gm1_noise rises by 1 to 3 uVrms against section 4.5 because the host's pMOS mirror adds its own noise, 12 to 15 % of the noise power at the crossings. The block's own ID1 noise, read behind a noiseless reference (bias_mirror.id1_own_noise_uv), is 14.84, 15.19 and 14.25 uV at typical, slow and fast against 14.84, 15.19 and 14.24 uV for the block of commit 66ef913. With the host's noise included, ff_rc_slow now misses 40 uVrms.
 
-### 4.7 After the larger held node at commit 4e248d9
+### 4.7 After the larger held node and the shielded layout, at commit 9d15e95
 
-Every bench, bias_mirror now among them, was run again at every crossing with `make -k -j2 crossings` on the cells of commit 4e248d9: the held node 3.4 times larger with 0.39 pF neutralising caps, the VB1 fast start on a reference of its own, VCM from the load replica, and every first-integrator deck on the bias block's VCM behind the host's reference source. The runs are on integ1's schematic, because benches/crossings.toml carries no layout key. The table gives the worst value of each bench.
+Every bench, bias_mirror now among them, was run again at every crossing with `make -k -j2 crossings` on the cells of commit 9d15e95: the held node 3.4 times larger with 0.39 pF neutralising caps, the VB1 fast start on a reference of its own, CMFB1 at 200 kOhm a pair, VCM from the load replica, and every first-integrator deck on the bias block's VCM behind the host's reference source. The runs are on integ1's schematic, because benches/crossings.toml carries no layout key. The table gives the worst value of each bench.
 
 | Figure (schematic)          | Limit      | ss_hot    | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
 |-----------------------------|------------|-----------|---------|------------|------------|------------|
 | bias_mirror.vcm_v (V)       |            | 0.502     | 0.390   | 0.475      | 0.364      | 0.534      |
-| cmfb_stab.pm1_deg           | ≥ 60       | 87.8      | 89.9    | 85.2       | 86.7       | 88.7       |
+| cmfb_stab.pm1_deg           | ≥ 60       | 83.9      | 85.1    | 80.7       | 82.6       | 84.7       |
 | cmfb_stab.pm2_deg           | ≥ 60       | 80.3      | 77.9    | 79.0       | 78.2       | 80.5       |
-| gm1_range.gm1_fs_err_pct    | ≤ 1.25 %   | 0.708     | 0.892   | 0.946      | 0.842      | 0.610      |
-| gm1_range.x1_swing_err_pct  | ≤ 0.2 %    | **1.156** | 0.190   | **0.438**  | 0.052      | 0.032      |
+| gm1_range.gm1_fs_err_pct    | ≤ 1.25 %   | 0.705     | 0.892   | 0.946      | 0.842      | 0.610      |
+| gm1_range.x1_swing_err_pct  | ≤ 0.2 %    | **1.155** | 0.190   | **0.438**  | 0.052      | 0.032      |
 | gm1_thd.thd_dbc             | ≤ -62 dBc  | -67.46    | -65.36  | -64.60     | -65.76     | -68.35     |
-| gm1_noise.vn_uvrms          | ≤ 40 uVrms | 39.37     | 30.46   | 33.41      | 31.08      | 38.85      |
-| droop.droop_mv              | ≤ 5 mV     | 0.36      | 1.33    | 3.00       | 0.33       | 2.08       |
+| gm1_noise.vn_uvrms          | ≤ 40 uVrms | 39.18     | 30.72   | 33.33      | 31.38      | 38.58      |
+| droop.droop_mv              | ≤ 5 mV     | 0.37      | 1.32    | 3.02       | 0.33       | 2.12       |
 | trim.trim_err_pct           | ≤ 1 %      | 0.423     | 0.423   | 0.409      | 0.424      | 0.415      |
 
-The larger held node closes droop at ff_low_hot (3.00 mV against 5.08 mV in section 4.5), and gm1_noise at ff_rc_slow is met again (38.85 uVrms), because the larger node lowers the tunnelling shot noise. x1_swing still misses at ss_hot and ff_low_hot. VCM from the load replica is the fourth approach to these two crossings, after the VB1 kicks ended at cycle 7 (section 4.1), the kicks moved past HOLD (section 4.3) and the CMFB1 rework (section 4.4), and section 4.6 shows that no common mode serves there: at 1.08 V and 85 C the load cascodes leave saturation near the low peak while the pair leaves it near the high peak. What is left is more headroom in the first integrator's stack, which is a redesign of the pair and loads; the row stays in signoff/pending with these figures.
+The larger held node closes droop at ff_low_hot (3.02 mV against 5.08 mV in section 4.5), and gm1_noise at ff_rc_slow is met again (38.58 uVrms), because the larger node lowers the tunnelling shot noise. The lower degeneration costs CMFB1 4 to 5 degrees of phase margin against the same cells at 500 kOhm. x1_swing still misses at ss_hot and ff_low_hot. VCM from the load replica is the fourth approach to these two crossings, after the VB1 kicks ended at cycle 7 (section 4.1), the kicks moved past HOLD (section 4.3) and the CMFB1 rework (section 4.4), and section 4.6 shows that no common mode serves there: at 1.08 V and 85 C the load cascodes leave saturation near the low peak while the pair leaves it near the high peak. What is left is more headroom in the first integrator's stack, which is a redesign of the pair and loads; the row stays in signoff/pending with these figures.
