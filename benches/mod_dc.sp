@@ -11,8 +11,8 @@
 
 * KLU at the configuration's reltol of 3e-4. The planted Rdeg fault, whose
 * run at slow needed 1e-4 (doc/failures.md, whole circuit, 14), now runs
-* the model bench alone. KLU took the run at typical from 581 s to 391 s
-* of CPU at 3e-4, with the same mean (whole circuit, 15).
+* the model bench alone. KLU took the run at typical from 581 s to 391 s of
+* ngspice's analysis time at 3e-4, with the same mean (whole circuit, 15).
 .options reltol=3e-4 klu
 
 XTOP   vdd 0 inp inn vcmi iref clk en

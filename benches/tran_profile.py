@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# tran_profile.py  Time points and CPU per span of a transient
+# tran_profile.py  Time points and time per span of a transient
 # ---------------------------------------------------------------------------
 """Profile the transients of a signoff run deck span by span.
 
 The deck's .control block is copied with a stop at every cut time of each
 tran line and ngspice's rusage printed at each stop, then run in the deck's
 own folder, one thread, and a table of accepted and rejected points,
-Newton iterations and CPU is printed for each span. A stop cuts the step as a
-breakpoint does, so the counts differ a little from an uncut run.
+Newton iterations and ngspice's analysis time is printed for each span. That
+time is elapsed time, not CPU: it grows when other runs share the machine. A
+stop cuts the step as a breakpoint does, so the counts differ a little from an
+uncut run.
 """
 
 import argparse
@@ -21,7 +23,7 @@ FIELDS = {
     "Accepted timepoints": "accepted",
     "Rejected timepoints": "rejected",
     "Transient iterations": "iterations",
-    "Transient analysis time": "cpu",
+    "Transient analysis time": "elapsed",
     "Transient load time": "load",
 }
 MARK = "profile-mark"
@@ -69,7 +71,7 @@ def read_marks(log):
 
 
 def table(marks):
-    rows = ["tran  span                 accepted  rejected  iterations   cpu_s  load_s  ms_point"]
+    rows = ["tran  span                 accepted  rejected  iterations  time_s  load_s  ms_point"]
     previous = {}
     start = {}
     for tran, label, counters in marks:
@@ -80,10 +82,10 @@ def table(marks):
         before = previous.get(tran, {})
         delta = {name: counters.get(name, 0.0) - before.get(name, 0.0) for name in FIELDS.values()}
         points = delta["accepted"] + delta["rejected"]
-        per = 1e3 * delta["cpu"] / points if points else 0.0
+        per = 1e3 * delta["elapsed"] / points if points else 0.0
         span = f"{start[tran]}-{label}"
         rows.append(f"{tran + 1:4d}  {span:19s}  {delta['accepted']:8.0f}  {delta['rejected']:8.0f}"
-                    f"  {delta['iterations']:10.0f}  {delta['cpu']:6.1f}  {delta['load']:6.1f}  {per:8.2f}")
+                    f"  {delta['iterations']:10.0f}  {delta['elapsed']:6.1f}  {delta['load']:6.1f}  {per:8.2f}")
         previous[tran] = counters
         start[tran] = label
     return "\n".join(rows)

@@ -293,7 +293,7 @@ decimator, and are covered when those parts are built (signoff/pending).
        chopped offset
      - Blocking for the chopped mode
      - A third chopper at the load cascodes' sources
-     - Not built yet (signoff/pending, chopped mode)
+     - Not built yet (signoff/pending, chopped_mode)
    * - V5
      - A full-scale span wraps in 25-bit registers
      - Blocking for the decimator

@@ -17,36 +17,37 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit 1e1c073 (`bash .ci/run` in a fresh clone with an empty HOME), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The commit after it changes documents, the datasheet generator with its tests and its Makefile rule, and signoff/pending, and no circuit, bench or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit e1e7b40 (`bash .ci/run` in a fresh clone with an empty HOME, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The lock check was not applicable in that clone, which had no ../shared beside it; `signoff lock` in the working tree compares the copy with the lock. The commits after it change documents, the datasheet, signoff/pending, a comment in benches/mod_dc.sp, the column names of benches/tran_profile.py and the time-out of make typ's sine run (benches/mod_sine.toml), and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4926 | typical | extracted integ1 |
-| dc_mean | 0.50 ± 0.12 | 0.477 / 0.493 / 0.506 | slow / typical / fast | extracted integ1 |
-| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.014 | typical | extracted integ1 |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 4.0 / 2.1 / 8.7 | slow / typical / fast | extracted integ1, worst of the two macros |
-| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 1.78 / 0.33 / 1.26 | slow / typical / fast | extracted integ1; the CMFB-controlled loads are the worst line at each corner |
-| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.2 / -67.3 / -64.6 | slow / typical / fast | extracted integ1 |
-| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -67.1 | typical | extracted integ1 |
-| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 33.6 / 33.5 / 35.3 | slow / typical / fast | extracted integ1, .noise |
-| droop over 1 ms, input-referred | ≤ 5 mV | 0.51 / 3.50 | slow 85 C / fast 85 C | extracted integ1 |
-| active_power | ≤ 100 uW | 64.8 | typical | wake macro with its logic as transistors, extracted integ1 |
-| sleep_current | ≤ 0.5 uA | 0.309 (always-on logic 0.180, header 0.004, analog 0.125) | fast 85 C | extracted integ1 |
-| cmfb1_phase_margin | ≥ 60° | 88.9 / 87.2 / 88.7 | slow / typical / fast | extracted integ1 |
-| cmfb2_phase_margin | ≥ 60° | 79.3 / 79.6 / 78.9 | slow / typical / fast | schematic |
-| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.4 / 65.6 / 63.8 | slow / typical / fast | model, parameters from block runs on the extracted integ1 |
-| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.0043 / 0.0041 / 0.0043 | slow / typical / fast | model against the whole macro on the extracted integ1 |
+| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4888 | typical | extracted integ1 |
+| dc_mean | 0.50 ± 0.12 | 0.475 / 0.489 / 0.503 | slow / typical / fast | extracted integ1 |
+| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.0196 | typical | extracted integ1 |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 2.11 / 1.79 / 4.66 | slow / typical / fast | extracted integ1, worst of the two macros |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 0.49 / 0.68 / 1.44 | slow / typical / fast | extracted integ1; the CMFB-controlled loads are the worst line at each corner |
+| gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.05 / -67.02 / -64.68 | slow / typical / fast | extracted integ1 |
+| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -66.74 | typical | extracted integ1 |
+| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 36.51 / 35.39 / 34.07 | slow / typical / fast | extracted integ1, .noise, with the host's reference source |
+| droop over 1 ms, worst of +400, +200, 0 and -400 mV, input-referred | ≤ 5 mV | 0.32 / 2.11 | slow 85 C / fast 85 C | extracted integ1 |
+| active_power, VDD and the IREF pin | ≤ 100 uW | 69.2 (IREF pin 2.1) | typical | wake macro with its logic as transistors, extracted integ1 |
+| sleep_current, VDD and the IREF pin | ≤ 0.5 uA | 0.341 (IREF 0.011, always-on logic 0.180, header 0.004, analog 0.146) | fast 85 C | extracted integ1 |
+| cmfb1_phase_margin | ≥ 60° | 84.8 / 82.7 / 82.6 | slow / typical / fast | extracted integ1 |
+| cmfb2_phase_margin | ≥ 60° | 79.7 / 79.7 / 79.1 | slow / typical / fast | schematic |
+| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.6 / 65.3 / 63.9 | slow / typical / fast | model, parameters from block runs on the extracted integ1 |
+| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.00242 / 0.00195 / 0.00204 | slow / typical / fast | model against the whole macro on the extracted integ1 |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
 | flow_violations | 0 | 0 | both blocks | OpenROAD flow and the kit's KLayout deck |
 | flow setup and hold slack, 5 % derate | ≥ 0 ns | setup 29.40 / 29.76, hold 0.305 / 0.128 | slow / fast | OpenROAD flow, worst of both blocks |
-| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.49 / 0.69 / 0.94 | slow / typical / fast | extracted integ1 |
-| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.191 / 0.028 / 0.197 | slow / typical / fast | extracted integ1 |
-| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 2.73 | typical | extracted integ1 |
+| gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.51 / 0.72 / 0.93 | slow / typical / fast | extracted integ1 |
+| x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.077 / 0.029 / 0.005 | slow / typical / fast | extracted integ1, VCM from the bias block (0.415 / 0.449 / 0.481 V) |
+| droop_low_supply (project) | ≤ 5 mV | 2.36 | fast devices, 1.08 V, 85 C | extracted integ1 |
+| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 3.38 | typical | extracted integ1 |
 | trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.424 / 0.424 / 0.413 | slow / typical / fast | schematic |
 | logic_power_up (project), seq_power failures | 0 | 0 / 0 / 0 | slow / typical / fast | transistors |
-| vddl_droop (project) | ≤ 20 mV | 8.45 / 10.18 / 14.27 | slow / typical / fast | transistors |
+| vddl_droop (project) | ≤ 20 mV | 8.42 / 10.19 / 14.24 | slow / typical / fast | transistors |
 
-The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the CI run of 1e1c073, on 643 × 620 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the same CI run, on 863 × 732 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The crossings of the corners are judged outside CI (doc/crossings.md); x1_swing still misses at two of them (signoff/pending).
 
 ## 3. Ports
 
@@ -94,30 +95,33 @@ The other targets are listed below.
 
 ## 5. Benches and CPU time
 
-The benches are plain ngspice decks in benches/, except two commands. seq_tb runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists. wake (benches/wake.py) runs its two macros as two single-thread ngspice runs side by side, from decks that it writes around benches/wake.spice, because in one run each macro's edges forced small steps on the other's devices and the run took 2.8 times as long as macro a alone. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, mod_sine and the second macro of wake use `wisp_events`; sleep and the first macro of wake use `wisp`, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. mod_dc was run once each way at typical, with `signoff sim` on copies of benches/mod_dc.sp at reltol 1e-4 that differ only in the macro, beside the CI run of commit 991a3e2 and at a lower priority than it: with the switched logic as transistors (`wisp`) the mean was 0.49264 after 1571 s of CPU, and event-driven (`wisp_events`) it was 0.49264 after 609 s. At the configuration's reltol of 3e-4, an earlier run with the logic as transistors stopped at 17.1 us (timestep too small at IREF). Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
+The benches are plain ngspice decks in benches/, except five commands. seq_tb runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists, and seq_flow runs the OpenROAD flow (section 6). wake (benches/wake.py) runs its two macros as two single-thread ngspice runs side by side, from decks that it writes around benches/wake.spice, because in one run each macro's edges forced small steps on the other's devices and the run took 2.8 times as long as macro a alone. model and agreement (`python3 model/bench.py model` and `agreement`) each make their own block runs for the model's parameters at the corner: model then runs the model at -6 dBFS and carries the sndr rows and the planted Rdeg fault, and agreement runs the whole macro at -200, 0 and +200 mV DC beside the model and prints mean_err_max. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, the agreement bench's DC runs, mod_sine and the second macro of wake use `wisp_events`; sleep and, at typical only, where active_power is judged, the first macro of wake use `wisp`; at slow and fast both wake macros run event-driven, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. mod_dc was run once each way at typical, with `signoff sim` on copies of benches/mod_dc.sp at reltol 1e-4 that differ only in the macro, beside the CI run of commit 991a3e2 and at a lower priority than it: with the switched logic as transistors (`wisp`) the mean was 0.49264 after 1571 s of CPU, and event-driven (`wisp_events`) it was 0.49264 after 609 s. At the configuration's reltol of 3e-4, an earlier run with the logic as transistors stopped at 17.1 us (timestep too small at IREF). Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. mod_dc and mod_sine run KLU, and mod_dc the configuration's reltol of 3e-4 (doc/failures.md, whole circuit, 15); the wake deck keeps Sparse 1.3 and reltol 1e-4 (whole circuit, 7 and 11). The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
 
-The times below gate nothing. They come from the CI run of commit 1e1c073, read off the file times of each run's folder, because the runs are single-thread ngspice processes on 8 cores shared by more than eight of them at once, so a wall time there is up to twice its CPU time. Only the model bench prints its own CPU time.
+The times below gate nothing. They come from the CI run of commit e1e7b40, in which the single-thread runs often outnumbered the 8 cores (a load average near 12 was seen). The five command benches print their CPU time (cpu_s, from the process's and its waited children's rusage). The decks print ngspice's total analysis time (`rusage time` after each analysis), which is elapsed time, not CPU: a test with two runs pinned to one core printed 15 s for a run of 5.7 s of CPU. The decks' figures are therefore upper bounds of their CPU, and in this run the agreement bench's three DC runs, the same deck as mod_dc, took 1310 to 1388 s of CPU together at each corner (437 to 463 s a run on average), while mod_dc printed 640 to 673 s.
 
-| Bench | Runs | Wall time a run in CI | CPU time |
+| Bench | Runs | CPU a run (command benches) | Analysis time a run, elapsed (decks) |
 |---|---|---|---|
-| wake | 3 corners, two macros a run | 32 to 34 min | not printed |
-| mod_dc | 3 corners, and typical again under the planted fault dac1_steering_swapped | 19 to 21 min | not printed; 609 s at typical in the `signoff sim` run of section 5's comparison |
-| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 17 to 22 min; 11 to 13 min under the fault | block runs 191 to 196 s, the three whole-macro runs 2095 to 2267 s together (2012 to 2108 s under the fault) |
-| seq_power | 3 corners | 18 to 22 min | not printed; the deck is shorter since (section 5.1) |
-| sleep | fast, 85 C | 4.4 min | not printed |
-| seq_flow | once | 4.5 min | not printed |
-| gm1_thd | 3 corners and 20 samples | 9 to 18 s | not printed |
-| gm1_offset | 20 samples | 5 to 9 s | not printed |
-| droop, gm1_range, gm1_noise, cmfb_stab, trim | 3 corners each | 1 to 18 s | not printed |
-| seq_tb | once, and again under the planted fault plate_in_before_hold | under 1 s | not printed |
+| wake | 3 corners, two macros a run | 1651 s typical (macro a's logic as transistors), 1064 s slow, 1067 s fast | |
+| agreement | 3 corners | 1526 to 1606 s: block runs 212 to 217 s, the three whole-macro DC runs 1310 to 1388 s together | |
+| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 219 to 228 s; 175 to 185 s under the fault | |
+| seq_flow | once | 137 s | |
+| seq_tb | once, and again under the planted fault plate_in_before_hold | 0.5 s; 0.9 s under the fault | |
+| mod_dc | 3 corners, and typical again under the planted fault dac1_steering_swapped | | 640 to 673 s; 327 s under the fault, which ran with fewer runs beside it |
+| seq_power | 3 corners | | 506 to 596 s |
+| sleep | fast, 85 C | | 220 s |
+| gm1_thd | 3 corners and 20 samples | | 16 to 33 s |
+| droop | slow and fast at 85 C, and fast at 1.08 V, 85 C | | 22 to 32 s |
+| gm1_range | 3 corners | | 23 to 28 s |
+| gm1_offset | 20 samples | | 9 to 15 s |
+| gm1_noise, cmfb_stab, trim | 3 corners each | | 2 to 8 s |
 
-The whole CI run took 72 min of wall time and 429 min of CPU (`/usr/bin/time -v` around `bash .ci/run`) and ended SIGNOFF PASS for both configurations. That is over the 30 min aimed at, and at 429 min of CPU no schedule on 8 cores could end under 54 min (signoff/pending, ci_time). The CI run of the commit before, 991a3e2, took 56 min and 315 min of CPU; its mod_dc and model runs used reltol 3e-4, which stopped the planted Rdeg fault's whole-macro run at slow (doc/failures.md, whole circuit, 14). Each whole-macro run takes 10 to 12 min of CPU at reltol 1e-4, over the 3 min aimed at, and the wake bench's first macro keeps about 1100 logic transistors, as review finding T7 asks, whose model evaluations set its run time. `make typ` on a clean clone of commit ec2891f, with an empty HOME, took 68 min (61 min of CPU, sharing the machine with other runs), most of it the 530 us sine run on integ1's schematic, and ended with exit 0. Its DC run gave a mean of 0.4925.
+The whole CI run took 37.6 min of wall time and 234 min of CPU (13,931 s user and 94 s system, `/usr/bin/time -v` around `bash .ci/run`) and ended SIGNOFF PASS for both configurations. That meets the 45 min and 300 min of CPU set for this round, but not the 30 min aimed at (signoff/pending, ci_time). A `make typ` run at a low priority shared the machine with it. Against the CI run of 1e1c073 (72 min, 429 min of CPU), the planted Rdeg fault now runs the model bench alone, without whole-macro runs; the whole-macro DC runs take KLU at reltol 3e-4 (doc/failures.md, whole circuit, 15); the wake bench's first macro keeps its logic as transistors at typical only; and seq_power is shorter (section 5.1). Each whole-macro DC run still takes about 7.5 min of CPU, over the 3 min aimed at. `make typ` on a clean clone of commit ef755fa, with an empty HOME and no other run on the machine, took 70.2 min of wall time and 77 min of CPU (`/usr/bin/time -v`) and ended with exit 0. Its DC and sine runs ran side by side, each in its own folder and thread; the DC run (396 s of analysis time) gave a mean of 0.48881, and the 530 us sine run on the extracted integ1 (4187 s) printed the fitted 2 kHz tone of the bitstream over 1000 clocks after VALID: an amplitude of 0.48885 of full scale against the applied 0.5 (tone_gain 0.9777), at -0.52 degrees. A first run, on 4273902 beside the CI run at a lower priority, reached the sine run's former 90 min time-out (doc/failures.md, whole circuit, 16).
 
 ### 5.1 The sequencer's power-up bench
 
-seq_power was profiled on commit 66ef913 with benches/tran_profile.py, which stops each transient of a `signoff sim` run deck at chosen times and prints ngspice's rusage at each stop (`python3 benches/tran_profile.py RUN_FOLDER/run.sp --cuts 0.2u,2.2u --cuts 4.22u,11.5u`, one `--cuts` for each transient). The table below gives the release run at typical by span. The power-up run before it took 4,579 points, 10,651 Newton iterations and 106 s.
+seq_power was profiled on commit 66ef913 with benches/tran_profile.py, which stops each transient of a `signoff sim` run deck at chosen times and prints ngspice's rusage at each stop (`python3 benches/tran_profile.py RUN_FOLDER/run.sp --cuts 0.2u,2.2u --cuts 4.22u,11.5u`, one `--cuts` for each transient). The table below gives the release run at typical by span. The power-up run before it took 4,579 points, 10,651 Newton iterations and 106 s. The times are ngspice's analysis times, which are elapsed time (section 5), in a profile run beside other runs.
 
-| Span (us) | Events | Accepted points | Rejected points | Newton iterations | CPU (s) |
+| Span (us) | Events | Accepted points | Rejected points | Newton iterations | Analysis time (s) |
 |---|---|---|---|---|---|
 | 0 to 4.22 | asleep | 4,893 | 138 | 11,173 | 118 |
 | 4.22 to 11.5 | release 120 ns after a rising edge, VDDL from zero | 9,373 | 679 | 25,873 | 239 |
@@ -129,7 +133,7 @@ seq_power was profiled on commit 66ef913 with benches/tran_profile.py, which sto
 | 24.27 to 31.5 | release 1 us after the brief fall | 9,306 | 656 | 25,480 | 245 |
 | 31.5 to 33 | asleep | 1,836 | 86 | 4,573 | 51 |
 
-Every span took 2.2 to 2.6 Newton iterations a time point, rejected points included, and 87 % of the CPU went to the matrix load, which evaluates the PSP models. An iteration took 6.7 ms in the `signoff sim` run and 9.2 ms in the profile, which ran beside other runs. 78 % of the 41,483 steps sat at the 1 ns maximum step, most of them where nothing switched, and the sleeps held 11 of the 33 us. The profile at slow counted 4,563 and 41,462 points and 120,783 iterations in all, within 1 % of typical's 119,923. The stops cut the step as a breakpoint does, and moved the point count by 3 in 41,483.
+Every span took 2.2 to 2.6 Newton iterations a time point, rejected points included, and 87 % of the analysis time went to the matrix load, which evaluates the PSP models. An iteration took 6.7 ms in the `signoff sim` run and 9.2 ms in the profile, which ran beside other runs. 78 % of the 41,483 steps sat at the 1 ns maximum step, most of them where nothing switched, and the sleeps held 11 of the 33 us. The profile at slow counted 4,563 and 41,462 points and 120,783 iterations in all, within 1 % of typical's 119,923. The stops cut the step as a breakpoint does, and moved the point count by 3 in 41,483.
 
 The deck now sleeps about 1 us between releases and keeps EN low through the power-up run, so that the first release comes 1.22 us into the release run instead of 4.22 us, and the power-up run ends 1 us after VDD has ramped, at 3.2 us instead of 4 us. Both runs cap the step at 5 ns, and flat EN corners every 2 ns hold it near 1 ns for 150 ns after the first release, while VDDL ramps from zero (doc/failures.md, sequencer 14 and 15). The releases keep their phases against the clock, the brief release and the release 1 us after its fall stay, every control is still checked through its cycle, and the quarter-edge corners on CLK and EN are unchanged. benches/seq_check.py is unchanged, and tests/cases/test_seq_check.py now reads the deck's event times, checks that every case is still there and runs an ideal sequencer through them.
 
@@ -146,7 +150,7 @@ The table below gives both decks, each run alone at one corner by `signoff sim s
 
 The three corners took 1,552 s (25.9 min) of CPU together against 2,806 s (46.8 min), 55 %. An earlier run of each corner on the same netlist, before the deck's comments were reworded, took 493, 515 and 543 s with the same figures.
 
-The profile of the new deck at typical counted 56,002 Newton iterations in both runs together against 119,923, 47 %. The clock edges now take 65 % of the points, about 90 for each edge while awake and 60 while asleep, from the quarter corners and the switching after them at reltol 1e-4, and each point between them takes more iterations than a 1 ns step did. CPU time on this machine moves with the load from other runs: the same new deck took 642 s at typical in the profile, under a load average near 4, against 493 s in a `signoff sim` run.
+The profile of the new deck at typical counted 56,002 Newton iterations in both runs together against 119,923, 47 %. The clock edges now take 65 % of the points, about 90 for each edge while awake and 60 while asleep, from the quarter corners and the switching after them at reltol 1e-4, and each point between them takes more iterations than a 1 ns step did. Run times on this machine move with the load from other runs: the same new deck's profile printed 642 s of analysis time at typical, under a load average near 4, against 493 s of CPU in a `signoff sim` run.
 
 ## 6. Logic flow
 
@@ -172,7 +176,7 @@ The documents are listed below.
 | doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
-| doc/datasheet.md | The datasheet, written by doc/datasheet.py (`make datasheet`) from the CI run of commit 1e1c073, with its plots doc/datasheet_*.png; generated, not edited by hand |
-| doc/integ1_layout.png | The drawn first integrator of commit 2665d4d, written by layout/plot.py |
+| doc/datasheet.md | The datasheet, written by doc/datasheet.py (`make datasheet`) from the CI run of commit e1e7b40, with its plots doc/datasheet_*.png; generated, not edited by hand |
+| doc/integ1_layout.png | The drawn first integrator of commit e1e7b40, written by layout/plot.py |
 | doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in a `signoff sim` run of the wake bench at slow on commit c6f066e, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |

@@ -18,7 +18,8 @@ Each entry is a failure met while the design was built: what failed, its cause a
 12. **Wake at fast stopped at 33.6 us.** In the CI run of 3b0279d, with the extracted core and the new CMFB1, the wake deck at fast stopped with timestep too small at a rising clock edge, after both releases but before the final values, so neither wake row has a figure at fast. seq_power at slow stopped in the same way (Sequencer, 7). Fix: the wake bench takes the quarter-edge clock of seq_power and an EN edge in quarters, and runs each macro on its own (item 13). The fast run then went through, with 1.76 mV and 1.85 % as its worst wake figures.
 13. **Two macros in one wake run.** The two macros are released a quarter clock apart, so their edges fell at different times and each forced small steps on the other's devices. The first 10 us at typical took 600 s with both macros and 217 s with macro a alone (12,403 against 6,708 time points). Fix: benches/wake.py runs each macro in its own ngspice process, side by side, from decks around one shared body (benches/wake.spice). Every wake figure agreed with the joint run's within 0.002 (mV or %) at typical and slow. With up to eight runs sharing the machine, macro a took 19 to 22 min of wall time and macro b 8 to 9 min, against 47 to 51 min for the joint run in CI.
 14. **The planted Rdeg fault went unread at slow.** In the CI run of 991a3e2 every row was met, but the planted fault rdeg_decimal_point was not caught: with integ1's Rdeg ten times its value, the model bench's whole-macro run at 0 V DC stopped at slow with timestep too small 9.1 us after the start, so the bench ended with an error and printed no SNDR at that corner (55.1 and 54.3 dB at typical and fast). The deck ran at the configuration's reltol of 3e-4; the same deck at 1e-4 ran through in 643 s of CPU. Fix: benches/mod_dc.sp, which the model bench's DC runs take as well, sets reltol 1e-4, like the wake and block decks. At typical, a `signoff sim` run of the deck at 1e-4 gave the same mean as the CI run at 3e-4, 0.49264.
-15. **CI over its CPU budget.** The CI run of 4e248d9 took 60 min on 8 cores, and its whole-macro DC runs took 10 to 12 min of CPU each at reltol 1e-4 with Sparse 1.3. The Rdeg fault, the reason for 1e-4 (item 14), now runs the model bench alone, which holds no whole-macro run. Fix: benches/mod_dc.sp, which the agreement bench's DC runs take as well, runs KLU at the configuration's reltol of 3e-4. In `signoff sim` runs on the cells of f526c71, mod_dc at typical took 581 s at 3e-4 with Sparse and 391 s with KLU, with the same mean (0.48879), and 409 s at slow (0.47286, also unchanged); the agreement bench at fast took 1344 s in all (three DC runs 1155 s) with mean_err_max 0.00202, against 2284 s at typical before, and the planted DAC1 steering fault still drove the mean to 1 (344 s). KLU stays out of the wake deck (item 11).
+15. **CI over its CPU budget.** The CI run of 4e248d9 took 60 min on 8 cores. Its whole-macro DC runs ran at reltol 1e-4 with Sparse 1.3, and the agreement bench's three DC runs had taken 2087 s of CPU together at typical (11.6 min a run) in a `signoff sim` run on the work tree of a5014b2. The Rdeg fault, the reason for 1e-4 (item 14), now runs the model bench alone, which holds no whole-macro run. Fix: benches/mod_dc.sp, which the agreement bench's DC runs take as well, runs KLU at the configuration's reltol of 3e-4. In `signoff sim` runs on the cells of f526c71, on a machine shared with other runs, ngspice's analysis time (elapsed) for mod_dc at typical was 581 s at 3e-4 with Sparse and 391 s with KLU, with the same mean (0.48879), and 409 s at slow (0.47286, also unchanged); the agreement bench at fast took 1344 s of CPU in all (three DC runs 1155 s) with mean_err_max 0.00202, and the planted DAC1 steering fault still drove the mean to 1. In the CI run of e1e7b40 the three DC runs of each agreement run took 1310 to 1388 s of CPU together. KLU stays out of the wake deck (item 11).
+16. **make typ stopped at the sine run's time-out.** `make typ` on a clean clone of 4273902 with an empty HOME ended with exit 2 after 90 min: its DC run gave a mean of 0.48882, but the 530 us sine run on the extracted integ1 reached its 90 min time-out after 63 min of CPU, because it ran at a lower priority beside a whole CI run for 38 of those minutes. Fix: the sine bench's time-out is 180 min (benches/mod_sine.toml), and make typ was run again alone (README, section 5).
 
 ## Sequencer
 
