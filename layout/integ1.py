@@ -647,10 +647,9 @@ def assemble(rows):
         shielded = ordered[:1]
         for net in ordered[1:]:
             last = shielded[-1]
-            quiet = "VSS" in (last, net) or last.startswith("VSS/")
-            if not quiet and ((stem(last) != stem(net) and not own_plate(last, net)
-                               and any(n in MATCHED_NETS for n in (last, net)))
-                              or (last in SWITCHED) != (net in SWITCHED)):
+            if "VSS" not in (last, net) and ((stem(last) != stem(net) and not own_plate(last, net)
+                                             and any(n in MATCHED_NETS for n in (last, net)))
+                                            or (last in SWITCHED) != (net in SWITCHED)):
                 shielded.append(f"VSS/{len(shielded)}")
             shielded.append(net)
         return shielded

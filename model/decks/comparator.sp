@@ -34,7 +34,8 @@ CDOUT  DOUT  0     100f
 * A 1 ns step limit, because at slow the run stopped at a clock edge with
 * timestep too small under the 5 ns limit. Gear and reltol 1e-4, because at
 * fast, with X2's common mode at the bias block's 0.481 V, it stopped at the
-* clock edge at 11.1 us with the step limit at 1, 0.9 and 0.5 ns.
+* clock edge at 11.1 us with the step limit at 1 and 0.9 ns, and at 212.85 us
+* with 0.5 ns.
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
