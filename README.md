@@ -17,7 +17,7 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit e1e7b40 (`bash .ci/run` in a fresh clone with an empty HOME, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The lock check was not applicable in that clone, which had no ../shared beside it; `signoff lock` in the working tree compares the copy with the lock. The commits after it change documents, the datasheet, signoff/pending, a comment in benches/mod_dc.sp, the column names of benches/tran_profile.py and the time-out of make typ's sine run (benches/mod_sine.toml), and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit e1e7b40 (`bash .ci/run` in a fresh clone with an empty HOME, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The lock check was not applicable in that clone, which had no ../shared beside it; `signoff lock` in the working tree compares the copy with the lock. The commits after it change documents, the datasheet, signoff/pending, comments in benches/mod_dc.sp and model/decks/comparator.sp, the column names of benches/tran_profile.py, the time-out of make typ's sine run (benches/mod_sine.toml) and one condition of layout/integ1.py that could never hold (the drawn geometry is unchanged), and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
