@@ -43,19 +43,23 @@ EINP   INP   VCMI  SIG 0  0.5
 EINN   INN   VCMI  SIG 0 -0.5
 
 * ---------------------------------------------------------------------------
-* Device under test, outputs held at 0.45 V
+* Device under test, outputs held at VCM
 * ---------------------------------------------------------------------------
 
 XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 +      BIAS_ON FAST_VB HOLD PLATE_CM PLATE_IN RESET YP YN integ1
 
-* The held gates have no DC path once HOLD is open. Noiseless 1 GOhm
-* resistors to VB1 set their operating point without adding kT/C noise.
-RGP    XDUT.GATE_P  XDUT.VB1  1g noisy=0
-RGN    XDUT.GATE_N  XDUT.VB1  1g noisy=0
+* The held gates have no DC path once HOLD is open. An inductor to VB1 puts
+* them where HOLD leaves them and is open across the band (6e11 Ohm at
+* 100 Hz against the 70 pF node's 23 MOhm). A 1 GOhm tie left them 30 mV
+* above VB1 at fast, because it carries their gate leakage.
+LGP    XDUT.GATE_P  XDUT.VB1  1g
+LGN    XDUT.GATE_N  XDUT.VB1  1g
 
-VX1P   X1P   0     0.45
-VX1N   X1N   0     0.45
+* X1 sits where CMFB1 holds it. A buffer keeps the sources' current off VCM.
+EX1    X1CM  0     VCM 0  1
+VX1P   X1P   X1CM  0
+VX1N   X1N   X1CM  0
 
 * differential output current into a noiseless 1 Ohm
 FOUTP  0     IOUT  VX1P  1
