@@ -159,6 +159,22 @@ $(CROSSING_RUNS): crossing/%:
 	    --out build/crossings/$(subst /,_,$*) > build/crossings/$(subst /,_,$*).log 2>&1 \
 	    || { tail -5 build/crossings/$(subst /,_,$*).log; exit 1; }
 
+# gm1_noise on the extracted integ1 at every crossing of supply and
+# temperature with typical, slow and fast devices, outside CI, in
+# build/noise_crossings; each process corner keeps its own passives.
+NOISE_RUNS := $(foreach p,typ slow fast,$(foreach v,1.08 1.32,$(foreach t,-40 85,noise/$(p)/$(v)/$(t))))
+
+.PHONY: noise_crossings $(NOISE_RUNS)
+
+noise_crossings: $(NOISE_RUNS)
+	@grep -h '^row gm1_noise,' $(foreach r,$(NOISE_RUNS:noise/%=%),build/noise_crossings/$(subst /,_,$(r)).log)
+
+$(NOISE_RUNS): noise/%: seq extract
+	@mkdir -p build/noise_crossings
+	signoff sim $(CONFIG) gm1_noise --corner $(word 1,$(subst /, ,$*)) --at vdd=$(word 2,$(subst /, ,$*)) \
+	    --at temp=$(word 3,$(subst /, ,$*)) -j 1 --out build/noise_crossings/$(subst /,_,$*) \
+	    > build/noise_crossings/$(subst /,_,$*).log 2>&1 || { tail -5 build/noise_crossings/$(subst /,_,$*).log; exit 1; }
+
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------

@@ -388,13 +388,15 @@ XRDB   VCASP_D    VCASP      VSS  rppd w=0.5u l=480u
 XMDB1  VCASP      VREF_N     VCASP_F VSS sg13_lv_nmos w=2u l=4u
 XMDBF  VCASP_F    BIAS_ON    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
-* ID1 pin, cascoded diode, 400 um2 and W/L 1 for low noise in 0.4 V
-XMD0   DAC_M0     ID1        VDD  VDD  sg13_lv_pmos w=20u l=20u ng=2
+* ID1 pin, cascoded diode, W/L 1 for low noise in 0.4 V
+* 800 um2 a device, because their flicker reaches the input in full while
+* DAC1 is steered one way, and the noise has least margin at slow, 85 C.
+XMD0   DAC_M0     ID1        VDD  VDD  sg13_lv_pmos w=28.3u l=28.3u ng=2
 XMDC0  ID1        VCASP      DAC_M0 VDD sg13_lv_pmos w=20u l=2u ng=2
 XMD0U  ID1        BIAS_ON    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
 
 * DAC source, 4 uA
-XMD1   DAC_M1     ID1        VDD  VDD  sg13_lv_pmos w=20u l=20u ng=2
+XMD1   DAC_M1     ID1        VDD  VDD  sg13_lv_pmos w=28.3u l=28.3u ng=2
 XMDC1  DAC_OUT    VCASP      DAC_M1 VDD sg13_lv_pmos w=20u l=2u ng=2
 
 * steering, YP = 1 sources into X1N
