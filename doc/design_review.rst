@@ -247,6 +247,12 @@ extracted integ1 of commit e97dc9c.
      - sleep at fast, 85 C, counting VDD and the IREF pin and printing their
        shares; wake at every corner with the pin starting from its sleep
        voltage; active_uw counts the pin's power
+   * - U4
+     - gm1_noise held X1 at 0.45 V, not at VCM: 40.04 uVrms at slow
+       devices, 1.32 V, 85 C (3ac22e0)
+     - Margin
+     - X1 at VCM, held gates at VB1; DAC1's devices 800 um2
+     - gm1_noise_hot; make noise_crossings
 
 5. Fifth review
 ---------------

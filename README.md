@@ -88,6 +88,7 @@ The other targets are listed below.
 | `make seq_flow` | Both logic blocks through the kit's stock OpenROAD flow (flow/run.sh) into build/flow, then prints violations and the setup and hold slack at slow and fast |
 | `make seq_flow_spice` | The flow's final netlists of both blocks as SPICE subcircuits in build/flow |
 | `make crossings` | The first integrator's and the bias block's benches at the five corner crossings (benches/crossings.toml), outside CI |
+| `make noise_crossings` | gm1_noise on the extracted integ1 at the twelve crossings of 1.08 and 1.32 V, -40 and 85 C and typical, slow and fast devices, outside CI, in build/noise_crossings |
 | `make model ARGS='--dc 0.2 --corner fast'` | Extracts the corner's model parameters from the block decks in model/decks when they are missing or out of date (about 2 min), then runs the behavioural model for 2^16 clocks at -6 dBFS and 2 kHz, and at a DC input with `--dc`, printing SNDR, the largest states and the mean, and writes the bitstreams to build/model/ (model/README.md) |
 | `make datasheet` | Writes doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `make check` run in build/signoff at HEAD; MODEL_BITS gives another model bitstream for the spectrum, SIGNOFF_RUN and COMMIT name another run, and RUN_LABEL says what made the run (doc/datasheet.py) |
 

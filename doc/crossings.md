@@ -153,3 +153,23 @@ Every bench, bias_mirror now among them, was run again at every crossing with `m
 | trim.trim_err_pct           | ≤ 1 %      | 0.423     | 0.423   | 0.409      | 0.424      | 0.415      |
 
 The larger held node closes droop at ff_low_hot (3.02 mV against 5.08 mV in section 4.5), and gm1_noise at ff_rc_slow is met again (38.58 uVrms), because the larger node lowers the tunnelling shot noise. The lower degeneration costs CMFB1 4 to 5 degrees of phase margin against the same cells at 500 kOhm. x1_swing still misses at ss_hot and ff_low_hot. VCM from the load replica is the fourth approach to these two crossings, after the VB1 kicks ended at cycle 7 (section 4.1), the kicks moved past HOLD (section 4.3) and the CMFB1 rework (section 4.4), and section 4.6 shows that no common mode serves there: at 1.08 V and 85 C the load cascodes leave saturation near the low peak while the pair leaves it near the high peak. What is left is more headroom in the first integrator's stack, which is a redesign of the pair and loads; the row stays in signoff/pending with these figures.
+
+### 4.8 gm1_noise with X1 at VCM and DAC1 at 800 um2, at commit 74a3810
+
+gm1_noise now holds X1 at the bias block's VCM, where CMFB1 holds it, and the held gates at VB1, and DAC1's two devices are 800 um2 (doc/failures.md, first integrator, 27). The bench was run at every crossing of supply and temperature with typical, slow and fast devices, each with its own resistors and capacitors, on the extracted integ1 with `make -j6 noise_crossings`, and at the five crossings above on integ1's schematic with `signoff sim benches/crossings.toml gm1_noise --corner CORNER`. gm1_range was run again at ss_hot and ff_low_hot. The other benches were not run again on these cells. The first table gives gm1_noise in uVrms on the extracted integ1 against the limit of 40 uVrms.
+
+| Devices | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
+|---------|---------------|--------------|---------------|--------------|
+| typical | 32.37         | 36.10        | 32.38         | 36.11        |
+| slow    | 35.18         | 38.91        | 35.20         | 38.95        |
+| fast    | 29.68         | 33.40        | 29.70         | 33.46        |
+
+The second table gives the crossings of section 2 on the schematic.
+
+| Figure (schematic)          | Limit      | ss_hot    | ff_cold | ff_low_hot | ss_rc_fast | ff_rc_slow |
+|-----------------------------|------------|-----------|---------|------------|------------|------------|
+| gm1_noise.vn_uvrms          | ≤ 40 uVrms | 38.57     | 29.44   | 33.11      | 29.86      | 38.19      |
+| gm1_range.x1_swing_err_pct  | ≤ 0.2 %    | **1.150** | not run | **0.434**  | not run    | not run    |
+
+Temperature sets most of the spread, and the supply moves the figure by under 0.1 uVrms. On the bench of section 4.7 with X1 at 0.45 V, slow devices at 1.32 V and 85 C read 39.54 uVrms before the change (extracted). x1_swing at ss_hot and ff_low_hot reads 1.155 and 0.438 % on the cells of section 4.7 and 1.150 and 0.434 % on these, and stays in signoff/pending.
+
