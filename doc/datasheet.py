@@ -739,7 +739,13 @@ def write_datasheet(path, project, wisp, integ1, readme, plots, model_bits, mode
     add("The macro sleeps between readings. When EN rises, the sequencer starts the bias and the "
         "integrators, sets the held gate charge and then switches the input plates to the inputs, as "
         "the port table in section 2 describes. The rows below give the state 10 us after release, the "
-        "power while running and asleep, and the droop of the held charge, from the same run.")
+        "power while running and asleep, and the droop of the held charge, from the same run. The wake "
+        "figures are for the wake bench's release phases with +200 mV. The CMFB-controlled loads, the "
+        "worst bias line, carry a current that follows the modulator's activity, so the figure 10 us "
+        "after release changes with the release phase and the input, and at other release phases it "
+        "lies nearer the 2 % limit, still within it. The sleep current is the settled current with EN "
+        "low since power-up. After a reading the current is higher at first, above the 0.5 uA limit at "
+        "fast, 85 C, while the held gates charge to their sleep level.")
     add("")
     add(ROW_HEADER)
     for row in wisp["table"]:

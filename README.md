@@ -25,13 +25,13 @@ The table below gives each row with its figure from the CI run of commit e1e7b40
 | dc_mean | 0.50 ± 0.12 | 0.475 / 0.489 / 0.503 | slow / typical / fast | extracted integ1 |
 | goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.0196 | typical | extracted integ1 |
 | wake_cm, X1 common mode at 10 us | ≤ 10 mV | 2.11 / 1.79 / 4.66 | slow / typical / fast | extracted integ1, worst of the two macros |
-| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 0.49 / 0.68 / 1.44 | slow / typical / fast | extracted integ1; the CMFB-controlled loads are the worst line at each corner |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 0.49 / 0.68 / 1.44 | slow / typical / fast | extracted integ1, at the wake bench's release phases with +200 mV. The CMFB-controlled loads are the worst line at each corner, and their current follows the modulator's activity, so the figure changes with the release phase and the input. At other release phases it lies nearer the 2 % limit, still within it |
 | gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.05 / -67.02 / -64.68 | slow / typical / fast | extracted integ1 |
 | gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -66.74 | typical | extracted integ1 |
 | gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 36.51 / 35.39 / 34.07 | slow / typical / fast | extracted integ1, .noise, with the host's reference source |
 | droop over 1 ms, worst of +400, +200, 0 and -400 mV, input-referred | ≤ 5 mV | 0.32 / 2.11 | slow 85 C / fast 85 C | extracted integ1 |
 | active_power, VDD and the IREF pin | ≤ 100 uW | 69.2 (IREF pin 2.1) | typical | wake macro with its logic as transistors, extracted integ1 |
-| sleep_current, VDD and the IREF pin | ≤ 0.5 uA | 0.341 (IREF 0.011, always-on logic 0.180, header 0.004, analog 0.146) | fast 85 C | extracted integ1 |
+| sleep_current, VDD and the IREF pin | ≤ 0.5 uA | 0.341 (IREF 0.011, always-on logic 0.180, header 0.004, analog 0.146) | fast 85 C | extracted integ1, the settled current with EN low since power-up. After a reading the current is higher at first, above the 0.5 uA limit at fast, 85 C, while the held gates charge to their sleep level |
 | cmfb1_phase_margin | ≥ 60° | 84.8 / 82.7 / 82.6 | slow / typical / fast | extracted integ1 |
 | cmfb2_phase_margin | ≥ 60° | 79.7 / 79.7 / 79.1 | slow / typical / fast | schematic |
 | sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.6 / 65.3 / 63.9 | slow / typical / fast | model, parameters from block runs on the extracted integ1 |
