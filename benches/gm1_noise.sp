@@ -51,8 +51,8 @@ XDUT   VDD 0 INP INN VCMI X1P X1N VCM IT1 ID1 IC1 IV1
 
 * The held gates have no DC path once HOLD is open. An inductor to VB1 puts
 * them where HOLD leaves them and is open across the band (6e11 Ohm at
-* 100 Hz against the 70 pF node's 23 MOhm). A 1 GOhm tie left them 30 mV
-* above VB1 at fast, because it carries their gate leakage.
+* 100 Hz against the 70 pF node's 23 MOhm). A resistor tie would carry their
+* gate leakage and leave them off VB1 at fast.
 LGP    XDUT.GATE_P  XDUT.VB1  1g
 LGN    XDUT.GATE_N  XDUT.VB1  1g
 
