@@ -17,37 +17,38 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit e1e7b40 (`bash .ci/run` in a fresh clone with an empty HOME, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS, and every planted fault was caught. The lock check was not applicable in that clone, which had no ../shared beside it; `signoff lock` in the working tree compares the copy with the lock. The commits after it change documents, the datasheet, signoff/pending, comments in benches/mod_dc.sp and model/decks/comparator.sp, the column names of benches/tran_profile.py, the time-out of make typ's sine run (benches/mod_sine.toml) and one condition of layout/integ1.py that could never hold (the drawn geometry is unchanged), and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit 28e44d0 (`bash .ci/run` in a fresh clone with an empty HOME beside the lock, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS with the lock check passed, and every planted fault was caught. The commits after it change documents, the datasheet, signoff/pending and a comment in benches/gm1_noise.sp, and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4888 | typical | extracted integ1 |
-| dc_mean | 0.50 ± 0.12 | 0.475 / 0.489 / 0.503 | slow / typical / fast | extracted integ1 |
-| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.0196 | typical | extracted integ1 |
-| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 2.11 / 1.79 / 4.66 | slow / typical / fast | extracted integ1, worst of the two macros |
-| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 0.49 / 0.68 / 1.44 | slow / typical / fast | extracted integ1, at the wake bench's release phases with +200 mV. The CMFB-controlled loads are the worst line at each corner, and their current follows the modulator's activity, so the figure changes with the release phase and the input. At other release phases it lies nearer the 2 % limit, still within it |
+| dc_mean_typ, +200 mV DC mean | 0.50 ± 0.02 | 0.4890 | typical | extracted integ1 |
+| dc_mean | 0.50 ± 0.12 | 0.475 / 0.489 / 0.505 | slow / typical / fast | extracted integ1 |
+| goal, typical mean error plus worst offset / 400 mV | ≤ 0.02 | 0.0197 | typical | extracted integ1 |
+| wake_cm, X1 common mode at 10 us | ≤ 10 mV | 2.08 / 1.72 / 4.96 | slow / typical / fast | extracted integ1, worst of the two macros |
+| wake_bias, bias lines, tails and loads at 10 us | ≤ 2 % | 0.51 / 0.60 / 1.56 | slow / typical / fast | extracted integ1, at the wake bench's release phases with +200 mV. The CMFB-controlled loads are the worst line at each corner, and their current follows the modulator's activity, so the figure changes with the release phase and the input. At other release phases it lies nearer the 2 % limit, still within it |
 | gm1_thd, 400 mVppd at 2 kHz | ≤ -62 dBc | -70.05 / -67.02 / -64.68 | slow / typical / fast | extracted integ1 |
-| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -66.74 | typical | extracted integ1 |
-| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 36.51 / 35.39 / 34.07 | slow / typical / fast | extracted integ1, .noise, with the host's reference source |
+| gm1_thd_mismatch, worst of 20 samples | ≤ -62 dBc | -66.77 | typical | extracted integ1 |
+| gm1_noise, 100 Hz to 8 kHz | ≤ 40 uVrms | 35.18 / 34.50 / 33.46 | slow / typical / fast | extracted integ1, .noise, with the host's reference source, X1 at the bias block's VCM and the held gates at VB1 |
 | droop over 1 ms, worst of +400, +200, 0 and -400 mV, input-referred | ≤ 5 mV | 0.32 / 2.11 | slow 85 C / fast 85 C | extracted integ1 |
 | active_power, VDD and the IREF pin | ≤ 100 uW | 69.2 (IREF pin 2.1) | typical | wake macro with its logic as transistors, extracted integ1 |
 | sleep_current, VDD and the IREF pin | ≤ 0.5 uA | 0.341 (IREF 0.011, always-on logic 0.180, header 0.004, analog 0.146) | fast 85 C | extracted integ1, the settled current with EN low since power-up. After a reading the current is higher at first, above the 0.5 uA limit at fast, 85 C, while the held gates charge to their sleep level |
 | cmfb1_phase_margin | ≥ 60° | 84.8 / 82.7 / 82.6 | slow / typical / fast | extracted integ1 |
 | cmfb2_phase_margin | ≥ 60° | 79.7 / 79.7 / 79.1 | slow / typical / fast | schematic |
-| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.6 / 65.3 / 63.9 | slow / typical / fast | model, parameters from block runs on the extracted integ1 |
-| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.00242 / 0.00195 / 0.00204 | slow / typical / fast | model against the whole macro on the extracted integ1 |
+| sndr, sndr_stretch | ≥ 58 dB, ≥ 64 dB at typical | 67.4 / 65.5 / 63.8 | slow / typical / fast | model, parameters from block runs on the extracted integ1 |
+| model_agreement, worst of -200, 0, +200 mV | ≤ 0.01 | 0.00235 / 0.00174 / 0.00180 | slow / typical / fast | model against the whole macro on the extracted integ1 |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and gate level | Icarus |
 | flow_violations | 0 | 0 | both blocks | OpenROAD flow and the kit's KLayout deck |
 | flow setup and hold slack, 5 % derate | ≥ 0 ns | setup 29.40 / 29.76, hold 0.305 / 0.128 | slow / fast | OpenROAD flow, worst of both blocks |
 | gm1_fullscale (project), error at ±400 mV | ≤ 1.25 % | 0.51 / 0.72 / 0.93 | slow / typical / fast | extracted integ1 |
 | x1_swing (project), X1 at ±250 mV differential | ≤ 0.2 % | 0.077 / 0.029 / 0.005 | slow / typical / fast | extracted integ1, VCM from the bias block (0.415 / 0.449 / 0.481 V) |
 | droop_low_supply (project) | ≤ 5 mV | 2.36 | fast devices, 1.08 V, 85 C | extracted integ1 |
-| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 3.38 | typical | extracted integ1 |
+| gm1_noise_hot (project) | ≤ 40 uVrms | 38.95 | slow devices, 1.32 V, 85 C | extracted integ1, as gm1_noise |
+| gm1_offset (project), worst of 20 samples | ≤ 4 mV | 3.51 | typical | extracted integ1 |
 | trim_ratio (project), 8 codes against code 4 | ≤ 1 % | 0.424 / 0.424 / 0.413 | slow / typical / fast | schematic |
 | logic_power_up (project), seq_power failures | 0 | 0 / 0 / 0 | slow / typical / fast | transistors |
 | vddl_droop (project) | ≤ 20 mV | 8.42 / 10.19 / 14.24 | slow / typical / fast | transistors |
 
-The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the same CI run, on 863 × 732 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The crossings of the corners are judged outside CI (doc/crossings.md); x1_swing still misses at two of them (signoff/pending).
+The drawn integ1 passes DRC (the kit's KLayout deck) and LVS in signoff/integ1.toml in the same CI run, on 863 × 736 um, and the planted fault that wires one Cin unit to the other side's plate is refused by LVS. The noise of the clocked loop is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The crossings of the corners are judged outside CI (doc/crossings.md); x1_swing still misses at two of them (signoff/pending).
 
 ## 3. Ports
 
@@ -98,25 +99,25 @@ The other targets are listed below.
 
 The benches are plain ngspice decks in benches/, except five commands. seq_tb runs the sequencer's self-checking testbench in Icarus on the RTL and on the synthesised netlists, and seq_flow runs the OpenROAD flow (section 6). wake (benches/wake.py) runs its two macros as two single-thread ngspice runs side by side, from decks that it writes around benches/wake.spice, because in one run each macro's edges forced small steps on the other's devices and the run took 2.8 times as long as macro a alone. model and agreement (`python3 model/bench.py model` and `agreement`) each make their own block runs for the model's parameters at the corner: model then runs the model at -6 dBFS and carries the sndr rows and the planted Rdeg fault, and agreement runs the whole macro at -200, 0 and +200 mV DC beside the model and prints mean_err_max. The whole-circuit decks include top/wisp.spice. Its macro `wisp` keeps every block and the whole logic as transistors, and `wisp_events` runs the switched logic event-driven in d_cosim on Icarus, from the same Yosys netlist, behind the always-on isolation gates, which stay kit transistors. mod_dc, the agreement bench's DC runs, mod_sine and the second macro of wake use `wisp_events`; sleep and, at typical only, where active_power is judged, the first macro of wake use `wisp`; at slow and fast both wake macros run event-driven, and seq_power runs the logic alone on transistors. In a one-off comparison at typical, every control edge of the event-driven model fell within 50 ps of the transistor netlist's. mod_dc was run once each way at typical, with `signoff sim` on copies of benches/mod_dc.sp at reltol 1e-4 that differ only in the macro, beside the CI run of commit 991a3e2 and at a lower priority than it: with the switched logic as transistors (`wisp`) the mean was 0.49264 after 1571 s of CPU, and event-driven (`wisp_events`) it was 0.49264 after 609 s. At the configuration's reltol of 3e-4, an earlier run with the logic as transistors stopped at 17.1 us (timestep too small at IREF). Every bench that holds integ1 simulates its extraction, with Magic's parallel fingers merged into one device each by `make extract` (layout/merge_fingers.py), which took mod_dc at typical from 557 s to 358 s of CPU. mod_dc and mod_sine run KLU, and mod_dc the configuration's reltol of 3e-4 (doc/failures.md, whole circuit, 15); the wake deck keeps Sparse 1.3 and reltol 1e-4 (whole circuit, 7 and 11). The wake bench reads the first integrator's tail and load currents from replicas of the schematic's devices, because the extracted netlist numbers its devices.
 
-The times below gate nothing. They come from the CI run of commit e1e7b40, in which the single-thread runs often outnumbered the 8 cores (a load average near 12 was seen). The five command benches print their CPU time (cpu_s, from the process's and its waited children's rusage). The decks print ngspice's total analysis time (`rusage time` after each analysis), which is elapsed time, not CPU: a test with two runs pinned to one core printed 15 s for a run of 5.7 s of CPU. The decks' figures are therefore upper bounds of their CPU, and in this run the agreement bench's three DC runs, the same deck as mod_dc, took 1310 to 1388 s of CPU together at each corner (437 to 463 s a run on average), while mod_dc printed 640 to 673 s.
+The times below gate nothing. They come from the CI run of commit 28e44d0, in which the single-thread runs often outnumbered the 8 cores (load averages of 11 to 17 were seen). The five command benches print their CPU time (cpu_s, from the process's and its waited children's rusage). The decks print ngspice's total analysis time (`rusage time` after each analysis), which is elapsed time, not CPU: a test with two runs pinned to one core printed 15 s for a run of 5.7 s of CPU. The decks' figures are therefore upper bounds of their CPU, and in this run the agreement bench's three DC runs, the same deck as mod_dc, took 2615 to 2814 s of CPU together at each corner (872 to 938 s a run on average), while mod_dc printed 1071 to 1165 s.
 
 | Bench | Runs | CPU a run (command benches) | Analysis time a run, elapsed (decks) |
 |---|---|---|---|
-| wake | 3 corners, two macros a run | 1651 s typical (macro a's logic as transistors), 1064 s slow, 1067 s fast | |
-| agreement | 3 corners | 1526 to 1606 s: block runs 212 to 217 s, the three whole-macro DC runs 1310 to 1388 s together | |
-| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 219 to 228 s; 175 to 185 s under the fault | |
-| seq_flow | once | 137 s | |
-| seq_tb | once, and again under the planted fault plate_in_before_hold | 0.5 s; 0.9 s under the fault | |
-| mod_dc | 3 corners, and typical again under the planted fault dac1_steering_swapped | | 640 to 673 s; 327 s under the fault, which ran with fewer runs beside it |
-| seq_power | 3 corners | | 506 to 596 s |
-| sleep | fast, 85 C | | 220 s |
-| gm1_thd | 3 corners and 20 samples | | 16 to 33 s |
-| droop | slow and fast at 85 C, and fast at 1.08 V, 85 C | | 22 to 32 s |
-| gm1_range | 3 corners | | 23 to 28 s |
-| gm1_offset | 20 samples | | 9 to 15 s |
-| gm1_noise, cmfb_stab, trim | 3 corners each | | 2 to 8 s |
+| wake | 3 corners, two macros a run | 2980 s typical (macro a's logic as transistors), 1885 s slow, 1835 s fast | |
+| agreement | 3 corners | 3002 to 3209 s: block runs 378 to 393 s, the three whole-macro DC runs 2615 to 2814 s together | |
+| model | 3 corners, and again at 3 corners under the planted fault rdeg_decimal_point | 366 to 398 s; 390 to 423 s under the fault | |
+| seq_flow | once | 230 s | |
+| seq_tb | once, and again under the planted fault plate_in_before_hold | 0.7 s; 1.7 s under the fault | |
+| mod_dc | 3 corners, and typical again under the planted fault dac1_steering_swapped | | 1071 to 1165 s; 858 s under the fault |
+| seq_power | 3 corners | | 1102 to 1383 s |
+| sleep | fast, 85 C | | 336 s |
+| gm1_thd | 3 corners and 20 samples | | 29 to 63 s |
+| droop | slow and fast at 85 C, and fast at 1.08 V, 85 C | | 41 to 66 s |
+| gm1_range | 3 corners | | 39 to 47 s |
+| gm1_offset | 20 samples | | 22 to 30 s |
+| gm1_noise, cmfb_stab, trim | 3 corners each, and gm1_noise at slow devices, 1.32 V, 85 C | | 3 to 8 s |
 
-The whole CI run took 37.6 min of wall time and 234 min of CPU (13,931 s user and 94 s system, `/usr/bin/time -v` around `bash .ci/run`) and ended SIGNOFF PASS for both configurations. That meets the 45 min and 300 min of CPU set for this round, but not the 30 min aimed at (signoff/pending, ci_time). A `make typ` run at a low priority shared the machine with it. Against the CI run of 1e1c073 (72 min, 429 min of CPU), the planted Rdeg fault now runs the model bench alone, without whole-macro runs; the whole-macro DC runs take KLU at reltol 3e-4 (doc/failures.md, whole circuit, 15); the wake bench's first macro keeps its logic as transistors at typical only; and seq_power is shorter (section 5.1). Each whole-macro DC run still takes about 7.5 min of CPU, over the 3 min aimed at. `make typ` on a clean clone of commit ef755fa, with an empty HOME and no other run on the machine, took 70.2 min of wall time and 77 min of CPU (`/usr/bin/time -v`) and ended with exit 0. Its DC and sine runs ran side by side, each in its own folder and thread; the DC run (396 s of analysis time) gave a mean of 0.48881, and the 530 us sine run on the extracted integ1 (4187 s) printed the fitted 2 kHz tone of the bitstream over 1000 clocks after VALID: an amplitude of 0.48885 of full scale against the applied 0.5 (tone_gain 0.9777), at -0.52 degrees. A first run, on 4273902 beside the CI run at a lower priority, reached the sine run's former 90 min time-out (doc/failures.md, whole circuit, 16).
+The whole CI run took 73.8 min of wall time and 439 min of CPU (26,214 s user and 158 s system, `/usr/bin/time -v` around `bash .ci/run`) and ended SIGNOFF PASS for both configurations. That misses the 30 min aimed at and the 45 min and 300 min of CPU set for the previous round (signoff/pending, ci_time). No other run shared the machine. Every bench took 1.5 to 2 times the CPU of the CI run of e1e7b40 (37.6 min, 234 min of CPU), seq_flow and seq_tb among them, whose inputs this round did not change (230 against 137 s, 0.7 against 0.5 s). The change between the runs adds one gm1_noise run of 8 s and doubles the area of two DAC1 devices, so the machine ran slower rather than the benches growing; no run on this machine repeated the commit e1e7b40 to confirm it. `make typ` on a clean clone of commit ef755fa, with an empty HOME and no other run on the machine, took 70.2 min of wall time and 77 min of CPU (`/usr/bin/time -v`) and ended with exit 0. Its DC and sine runs ran side by side, each in its own folder and thread; the DC run (396 s of analysis time) gave a mean of 0.48881, and the 530 us sine run on the extracted integ1 (4187 s) printed the fitted 2 kHz tone of the bitstream over 1000 clocks after VALID: an amplitude of 0.48885 of full scale against the applied 0.5 (tone_gain 0.9777), at -0.52 degrees. make typ was not run again on the cells of this round. A first run, on 4273902 beside the CI run at a lower priority, reached the sine run's former 90 min time-out (doc/failures.md, whole circuit, 16).
 
 ### 5.1 The sequencer's power-up bench
 
@@ -177,7 +178,7 @@ The documents are listed below.
 | doc/design_review.rst | Review findings of the plan, their fixes and the runs that cover them |
 | doc/failures.md | Design failures met, with cause and fix |
 | doc/crossings.md | The block benches at the corner crossings, outside CI |
-| doc/datasheet.md | The datasheet, written by doc/datasheet.py (`make datasheet`) from the CI run of commit e1e7b40, with its plots doc/datasheet_*.png; generated, not edited by hand |
-| doc/integ1_layout.png | The drawn first integrator of commit e1e7b40, written by layout/plot.py |
+| doc/datasheet.md | The datasheet, written by doc/datasheet.py (`make datasheet`) from the CI run of commit 28e44d0, with its plots doc/datasheet_*.png; generated, not edited by hand |
+| doc/integ1_layout.png | The drawn first integrator of commit 74a3810, written by layout/plot.py |
 | doc/wake_slow.png | X1's common mode, the load currents and VCTRL after release at slow, written by benches/wake_plot.py in a `signoff sim` run of the wake bench at slow on commit c6f066e, on the extracted integ1 |
 | signoff/pending | Every open row and every part not built yet |

@@ -109,7 +109,7 @@ The pair's gate tunnelling is 95 to 96 % of the total and the hold switch's 4 to
 24. **X1 swing error 0.63 % with the larger node.** The neutralising caps cancel the pair's drain overlap coupling, and the gate swing that they leave on the held node cancels most of the output conductance of the pair and loads. With the node 3.4 times larger, the 0.13 pF caps left a third of that swing, and x1_swing read 0.47, 0.63 and 0.64 % at typical, slow and fast (extracted). Fix: 16 um caps (0.39 pF), chosen from schematic runs at 14.1, 15.4, 15.8, 16.0, 16.1 and 16.7 um. At 15.8 um slow read 0.206 %, and from 16 um on the integrator's leak at typical is reversed, by under 0.005 % of ID1 at 16 um and by 0.065 % at 16.7 um. On the extracted integ1 x1_swing reads 0.003, 0.171 and 0.146 %, and gm1_fullscale 0.69, 0.49 and 0.95 %, at typical, slow and fast.
 25. **gm1_noise's operating point through the transient fallback.** With HOLD open, the preset and the fast-start legs are off and their nodes are set only by leakage. The deck's operating point at slow fell back to ngspice's transient one, which left the held gates 31 mV below VB1, against 14 mV above in the true operating point. More DC iterations (itl1 1000) were enough for the first cut, but after the change the operating point fell back at slow and fast on the extracted integ1. Fix: itl1 1000 with a 1 TOhm shunt on every node, which converges at every corner. The shunts move both held gates about 5 mV together (extracted, typical) and the noise by under 0.1 % (schematic, typical, slow and fast).
 26. **Wake at fast after the logic tracks were shielded (fifth attempt on the wake rows).** With Layout 6 in, the wake bench met both rows at slow and typical (1.7 and 5.5 mV, 0.21 and 1.70 %), but at fast X1's common mode was 10.6 and 11.4 mV off and the controlled loads 2.16 and 2.42 % off 10 us after release (macros a and b, `signoff sim` of f526c71). A 9 us run of macro b at fast showed X1's common mode 12 to 20 mV below VCM while the preset held it, with the tails still 10 % low at 4 us, and falling a further 6 mV once the preset ended, from where CMFB1 at 500 kOhm recovered with a time constant of about 8 us. The fixed loads ended the preset 1.7 % above their final current, because the load fast start's diode runs at 4 % more current density than the reference at the design values. Three variants were run on the wake bench at typical and fast on the extracted core: CMFB1 at 200 kOhm (4.8 and 5.5 mV, 1.61 and 2.01 % at fast), the same with the preset's tail doubled and its mirror at L = 4 um (3.6 and 4.3 mV, 1.80 and 1.63 %), and the same with the load fast start's diode 2 % wider (4.2 and 4.7 mV, 1.15 and 1.44 %; at typical, macro b, 1.8 mV and 0.25 %). Fix: the last, which leaves the preset alone. Both rows are met at every corner, but at fast the controlled loads keep less than half of wake_bias's limit in hand (signoff/pending, wake_margin).
-27. **gm1_noise 40.04 uVrms at slow devices, 1.32 V, 85 C.** The noise bench held X1 at a fixed 0.45 V, where CMFB1 holds it at the bias block's VCM (0.51 V at that crossing), and tied the held gates to VB1 through 1 GOhm, which left them 30 mV above VB1 at fast. The sign-off corners reach slow devices only at -40 C. With X1 at VCM the CMFB-controlled loads carry their whole current, and the bench read 40.04 uVrms at slow devices, 1.32 V, 85 C and 39.99 uVrms at 1.08 V, 85 C (extracted integ1, `signoff sim` of 3ac22e0). Cause: every share rises from typical to slow devices at the same supply and temperature by about the same factor, because the wcs rppd lowers Gm1 while the noise currents are set by IREF, and the channel thermal noise rises with temperature. DAC1's two 400 um2 devices were the largest share, 18.5 % of the noise power, 57 % of it flicker, and their noise reaches the input in full while DAC1 is steered one way. Fix: the bench holds X1 at VCM through a buffer and the held gates at VB1 through inductors, the project row gm1_noise_hot judges the crossing, and XMD0 and XMD1 are 800 um2 at W/L 1, which keeps their saturation voltage in the 0.4 V they have. `make noise_crossings` on 74a3810 reads 38.95 uVrms at worst (slow devices, 1.32 V, 85 C) over the twelve crossings of supply and temperature with typical, slow and fast devices (extracted integ1). In `signoff sim` runs on the same cells, x1_swing at ss_hot and ff_low_hot moved from 1.155 and 0.438 % to 1.150 and 0.434 % (schematic), gm1_thd, gm1_range, droop, cmfb_stab at fast and sleep_current printed their former figures to the digits shown in the README, the worst of gm1_thd's 20 samples at typical read -66.77 dBc against -66.74, the ID1 pin settled by 4 us after release at slow and fast as before (a scratch copy of benches/hold_settle.sp), and mod_dc at typical read 0.48904 against 0.48881. gm1_offset's worst of 20 samples reads 3.51 mV against 3.38 mV, because the samples' draws follow the order of the extracted devices, which the new layout changed, so every sample moved.
+27. **gm1_noise 40.04 uVrms at slow devices, 1.32 V, 85 C.** The noise bench held X1 at a fixed 0.45 V, where CMFB1 holds it at the bias block's VCM (0.51 V at that crossing), and tied the held gates to VB1 through 1 GOhm, which left them 30 mV above VB1 at fast. The sign-off corners reach slow devices only at -40 C. With X1 at VCM the CMFB-controlled loads carry their whole current, and the bench read 40.04 uVrms at slow devices, 1.32 V, 85 C and 39.99 uVrms at 1.08 V, 85 C (extracted integ1, `signoff sim` of 3ac22e0). Cause: every share rises from typical to slow devices at the same supply and temperature by about the same factor, because the wcs rppd lowers Gm1 while the noise currents are set by IREF, and the channel thermal noise rises with temperature. DAC1's two 400 um2 devices were the largest share, 18.5 % of the noise power, 57 % of it flicker, and their noise reaches the input in full while DAC1 is steered one way. Fix: the bench holds X1 at VCM through a buffer and the held gates at VB1 through inductors, the project row gm1_noise_hot judges the crossing, and XMD0 and XMD1 are 800 um2 at W/L 1, which keeps their saturation voltage in the 0.4 V they have. `make noise_crossings` on 74a3810 reads 38.95 uVrms at worst (slow devices, 1.32 V, 85 C) over the twelve crossings of supply and temperature with typical, slow and fast devices (extracted integ1). In `signoff sim` runs on the same cells, x1_swing at ss_hot and ff_low_hot moved from 1.155 and 0.438 % to 1.150 and 0.434 % (schematic), gm1_thd, gm1_range, droop, cmfb_stab at fast and sleep_current printed their former figures to the digits shown in the README, the worst of gm1_thd's 20 samples at typical read -66.77 dBc against -66.74, the ID1 pin settled by 4 us after release at slow and fast as before (a scratch copy of benches/hold_settle.sp), and mod_dc at typical read 0.48904 against 0.48881. gm1_offset's worst of 20 samples reads 3.51 mV against 3.38 mV, because the samples' draws follow the order of the extracted devices, which the new layout changed, so every sample moved. The CI run of 28e44d0 confirmed these figures and read wake_bias 1.56 % and wake_cm 4.96 mV at fast, against 1.44 % and 4.66 mV in that of e1e7b40. The wake deck is otherwise the same, so the change moved them: the controlled loads' current 10 us after release follows the bitstream, which the new DAC1 devices and extraction shifted. wake_margin, a listed miss, worsened by under a tenth (8 %).
 
 ## Layout of the first integrator
 
