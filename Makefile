@@ -169,7 +169,7 @@ NOISE_RUNS := $(foreach p,typ slow fast,$(foreach v,1.08 1.32,$(foreach t,-40 85
 noise_crossings: $(NOISE_RUNS)
 	@grep -h '^row gm1_noise,' $(foreach r,$(NOISE_RUNS:noise/%=%),build/noise_crossings/$(subst /,_,$(r)).log)
 
-$(NOISE_RUNS): noise/%: seq extract
+$(NOISE_RUNS): noise/%: extract
 	@mkdir -p build/noise_crossings
 	signoff sim $(CONFIG) gm1_noise --corner $(word 1,$(subst /, ,$*)) --at vdd=$(word 2,$(subst /, ,$*)) \
 	    --at temp=$(word 3,$(subst /, ,$*)) -j 1 --out build/noise_crossings/$(subst /,_,$*) \
