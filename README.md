@@ -17,7 +17,7 @@ VCMI ─┘ switch [Cg]     │     ▲     │   ▲ DAC1        │    ▲ DAC
 
 ## 2. Results
 
-The table below gives each row with its figure from the CI run of commit 28e44d0 (`bash .ci/run` in a fresh clone with an empty HOME beside the lock, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS with the lock check passed, and every planted fault was caught. The commits after it change documents, the datasheet, signoff/pending and a comment in benches/gm1_noise.sp, and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
+The table below gives each row with its figure from the CI run of commit 28e44d0 (`bash .ci/run` in a fresh clone with an empty HOME beside the lock, wrapped in `/usr/bin/time -v`), in which every bench that holds integ1 simulated its extraction with the parallel fingers merged. Both configurations ended SIGNOFF PASS with the lock check passed, and every planted fault was caught. The commits after it change documents, the datasheet, signoff/pending, a comment in benches/gm1_noise.sp and the prerequisites of `make noise_crossings`, which CI does not run, and no circuit, simulated line of a bench deck or sign-off configuration. doc/datasheet.md is written from the same run. The project's own open items, which no sign-off row judges, stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
